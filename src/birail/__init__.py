@@ -1,0 +1,1 @@
+"""Charge-recycling ROM primitives."""

@@ -1,0 +1,92 @@
+"""Kit interface."""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass, field
+from typing import Any, Callable
+from decimal import Decimal
+from pathlib import Path
+
+
+class KitError(ValueError):
+    """A kit, a rule or a layer that does not exist."""
+
+
+@dataclass(frozen=True)
+class Supply:
+    low: float
+    nominal: float
+    high: float
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    signoff_kit: str
+    nmos: str
+    pmos: str
+    vcc: Supply
+    spice_unit: str
+    models: str
+    layers: dict[str, tuple[int, int]]
+    rules: dict[str, float]
+    minimum_width: dict[str, float] = field(default_factory=dict)
+    minimum_length: dict[str, float] = field(default_factory=dict)
+    grid: float = 0.005
+    hdl21_mos: Callable[[str, Any, Any], Any] | None = None
+
+    def layer(self, name: str) -> tuple[int, int]:
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no layer '{name}'") from None
+
+    def rule(self, name: str) -> float:
+        try:
+            return self.rules[name]
+        except KeyError:
+            raise KitError(f"kit {self.name} has no rule '{name}'") from None
+
+    def device(self, kind: str) -> str:
+        if kind == "nmos":
+            return self.nmos
+        if kind == "pmos":
+            return self.pmos
+        raise KitError(f"device kind '{kind}' is neither nmos nor pmos")
+
+    def snap(self, value: float) -> float:
+        """Round a coordinate to the manufacturing grid."""
+        steps = round(value / self.grid)
+        return round(steps * self.grid, 6)
+
+    def spice_size(self, microns: float):
+        """A size in the units that the kit's models take, for Hdl21."""
+        import hdl21 as h
+
+        value = Decimal(str(round(microns, 6)))
+        if self.spice_unit == "um":
+            return value
+        if self.spice_unit == "m":
+            return h.Prefixed(number=value, prefix=h.Prefix.MICRO)
+        raise KitError(f"kit {self.name} has an unknown size unit '{self.spice_unit}'")
+
+    def mos(self, kind: str, width: float, length: float):
+        """An Hdl21 transistor of the kit's own device module, ready to connect."""
+        self.device(kind)
+        self.check_size(kind, width, length)
+        return self.hdl21_mos(kind, self.spice_size(width), self.spice_size(length))
+
+    def check_size(self, kind: str, width: float, length: float) -> None:
+        if not isinstance(width, (int, float)) or not isinstance(length, (int, float)):
+            raise KitError(f"{kind} width and length must be numbers, got {width!r} and {length!r}")
+        if width < self.minimum_width[kind]:
+            raise KitError(f"{kind} width {width} um is under the kit minimum {self.minimum_width[kind]} um")
+        if length < self.minimum_length[kind]:
+            raise KitError(f"{kind} length {length} um is under the kit minimum {self.minimum_length[kind]} um")
+
+    @property
+    def pdk_root(self) -> Path:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set, so the kit's files cannot be found")
+        return Path(root)

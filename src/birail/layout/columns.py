@@ -1,0 +1,144 @@
+"""Column layout of cell pairs and equalizers."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .drawer import Drawer
+
+
+@dataclass
+class Columns:
+    """Horizontal positions shared by every cell that sits on a bit-line pair."""
+
+    device_a: float
+    bit_line: float
+    bit_line_bar: float
+    device_b: float
+    right: float
+    line_width: float
+
+    @property
+    def middle(self) -> float:
+        return (self.bit_line + self.bit_line_bar) / 2
+
+
+@dataclass
+class Row:
+    """What a drawn device row leaves for the cell around it."""
+
+    lower: float
+    upper: float
+    strip: db.DBox
+    contact_pad: db.DBox
+    diffusion: list[db.DBox] = field(default_factory=list)
+    metal_bottom: float = 0.0
+    diffusion_bottom: float = 0.0
+    diffusion_top: float = 0.0
+
+
+def plan_columns(drawer: Drawer, kind: str, width: float, length: float) -> Columns:
+    """Place the two device columns and the bit lines as close as the rules allow."""
+    rule = drawer.kit.rule
+    trial_drawer = type(drawer)(drawer.kit, db.Layout())
+    trial = trial_drawer.mos(trial_drawer.layout.create_cell("trial"), kind, width, length, 0.0, 0.0)
+
+    # Bit-line width holds a via with its metal2 side enclosure
+    via = rule("via1_size")
+    line_width = max(rule("metal2_width"), via + 2 * rule("metal2_enclose_via1"))
+    metal1_pad = via / 2 + rule("metal1_enclose_via1_end")
+    landing = trial.drain.width() / 2
+
+    # Device A close to the left edge, leaving half a poly space
+    left_reach = -trial.gate.left
+    device_a = drawer.kit.snap(left_reach + rule("poly_space") / 2)
+
+    # Bit lines clear of device A in metal1 and metal2
+    reach = max(landing + rule("metal1_space") + metal1_pad,
+                via / 2 + rule("metal2_enclose_via1") + rule("metal2_space") + line_width / 2)
+    bit_line = drawer.kit.snap(device_a + reach)
+    bit_line_bar = drawer.kit.snap(bit_line + line_width + rule("metal2_space"))
+    device_b = drawer.kit.snap(bit_line_bar + reach)
+    right = drawer.kit.snap(device_b + left_reach + rule("poly_space") / 2)
+    return Columns(device_a, bit_line, bit_line_bar, device_b, right, line_width)
+
+
+def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: float, length: float,
+             gate_y: float, role: str, data: int | None = None) -> Row:
+    """Draw one row of devices, their stubs to the bit lines and the gate strip.
+
+    role "pair" draws devices A and B of a cell pair, with A joining the
+    pair's high line to the link above and B its low line to the link
+    below. role "equalizer" draws device A alone, across the two lines.
+    """
+    rule = drawer.kit.rule
+    via_half = rule("via1_size") / 2
+    metal1_pad = via_half + rule("metal1_enclose_via1_end")
+
+    # Devices
+    device_a = drawer.mos(cell, kind, width, length, columns.device_a, gate_y)
+    devices = [device_a]
+    if role == "pair":
+        devices.append(drawer.mos(cell, kind, width, length, columns.device_b, gate_y))
+    lower_y = device_a.source.center().y
+    upper_y = device_a.drain.center().y
+
+    # Stubs under both bit lines, so that the data is drawn in via1 alone
+    stub_half = max(device_a.drain.height() / 2, via_half + rule("metal1_enclose_via1"))
+    upper_stub = db.DBox(device_a.drain.left, upper_y - stub_half,
+                         columns.bit_line_bar + metal1_pad, upper_y + stub_half)
+    drawer.metal(cell, 1, upper_stub)
+    if role == "pair":
+        lower_stub = db.DBox(columns.bit_line - metal1_pad, lower_y - stub_half,
+                             devices[1].source.right, lower_y + stub_half)
+    else:
+        lower_stub = db.DBox(device_a.source.left, lower_y - stub_half,
+                             columns.bit_line_bar + metal1_pad, lower_y + stub_half)
+    drawer.metal(cell, 1, lower_stub)
+    for x in (columns.bit_line, columns.bit_line_bar):
+        drawer.via1_pads(cell, x, upper_y)
+        drawer.via1_pads(cell, x, lower_y)
+
+    # Data vias
+    if role == "pair":
+        high, low = (columns.bit_line, columns.bit_line_bar) if data == 1 else (columns.bit_line_bar, columns.bit_line)
+        drawer.via1_cut(cell, high, upper_y)
+        drawer.via1_cut(cell, low, lower_y)
+    else:
+        drawer.via1_cut(cell, columns.bit_line, upper_y)
+        drawer.via1_cut(cell, columns.bit_line_bar, lower_y)
+
+    # Link vias
+    if role == "pair":
+        drawer.via1(cell, columns.device_a, lower_y)
+        drawer.via1(cell, columns.device_b, upper_y)
+
+    # Gate poly to a contact above the row
+    poly_width = rule("poly_width")
+    last_gate = devices[-1].gate
+    drawer.poly(cell, db.DBox(device_a.gate.right - poly_width, device_a.gate.bottom,
+                              max(last_gate.left + poly_width, columns.middle + poly_width / 2), device_a.gate.top))
+    trial_drawer = type(drawer)(drawer.kit, db.Layout())
+    pad, contact_metal = trial_drawer.poly_contact(trial_drawer.layout.create_cell("trial"), 0.0, 0.0)
+    contact_y = drawer.kit.snap(upper_stub.top + rule("metal1_space") - contact_metal.bottom)
+    drawer.poly(cell, db.DBox(columns.middle - poly_width / 2, device_a.gate.bottom,
+                              columns.middle + poly_width / 2, contact_y))
+    contact_pad, _ = drawer.poly_contact(cell, columns.middle, contact_y)
+    strip = drawer.metal(cell, 1, db.DBox(0.0, contact_y + contact_metal.bottom,
+                                          columns.right, contact_y + contact_metal.top))
+
+    diffusion = [device.diffusion for device in devices]
+    metal_bottom = min(lower_stub.bottom, device_a.source.bottom)
+    return Row(lower=lower_y, upper=upper_y, strip=strip, contact_pad=contact_pad, diffusion=diffusion,
+               metal_bottom=metal_bottom,
+               diffusion_bottom=min(box.bottom for box in diffusion),
+               diffusion_top=max(box.top for box in diffusion))
+
+
+def trial_row(drawer: Drawer, columns: Columns, kind: str, width: float, length: float,
+              role: str, data: int | None = None) -> Row:
+    """Draw a row at gate height zero in a scratch layout, to learn its extents."""
+    trial_drawer = type(drawer)(drawer.kit, db.Layout())
+    return draw_row(trial_drawer, trial_drawer.layout.create_cell("trial"), columns, kind, width, length,
+                    0.0, role, data)
