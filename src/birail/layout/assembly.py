@@ -1,20 +1,10 @@
 """Rows, taps, well and ports of a bit-line cell."""
 from __future__ import annotations
 
-from dataclasses import dataclass
-
 import klayout.db as db
 
 from .columns import Columns, Row, draw_row, plan_columns, trial_row
 from .drawer import Drawer
-
-
-@dataclass
-class RowPlan:
-    kind: str
-    gate: str
-    role: str
-    data: int | None = None
 
 
 def tap_rail(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, bottom: float) -> tuple[db.DBox, db.DBox]:
@@ -23,6 +13,7 @@ def tap_rail(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, bottom:
     margin = rule("diff_space") / 2
     tap = db.DBox(margin, bottom, columns.right - margin, bottom + rule("tap_height"))
     metal = drawer.tap(cell, kind, tap)
+    drawer.implant_band(cell, kind, tap, 0.0, columns.right)
     rail = drawer.metal(cell, 1, db.DBox(0.0, metal.bottom, columns.right, metal.top))
     return drawer.snapped(tap), rail
 
@@ -34,80 +25,87 @@ def rail_offset(drawer: Drawer, columns: Columns) -> tuple[float, float]:
     return rail.bottom - tap.bottom, rail.top - tap.bottom
 
 
-def draw_bit_line_cell(drawer: Drawer, name: str, rows: list[RowPlan], width: float, length: float) -> db.Cell:
-    """Draw a cell of one or two device rows between taps, with its ports labelled."""
+def draw_bit_line_cell(drawer: Drawer, name: str, role: str, gates: dict[str, str], populated: list[str],
+                       width: float, length: float, data: int | None = None) -> db.Cell:
+    """Draw a cell on the array's row template, with its ports labelled.
+
+    Every cell has the same two slots between a substrate tap at the
+    bottom and a well tap at the top: an NMOS slot with its gate strip,
+    then a PMOS slot in the well with its gate strip. A slot that holds
+    no devices still carries its gate strip and the well, so that cells
+    of every kind abut in one array row and share its strips and rails.
+    """
     rule = drawer.kit.rule
     snap = drawer.kit.snap
     cell = drawer.layout.create_cell(name)
-    columns = max((plan_columns(drawer, row.kind, width, length) for row in rows), key=lambda c: c.right)
-    body = {"nmos": ("ptap", "VSS"), "pmos": ("ntap", "VDD")}
+    columns = max((plan_columns(drawer, kind, width, length) for kind in ("nmos", "pmos")), key=lambda c: c.right)
 
     # Bottom tap
-    tap_kind, body_net = body[rows[0].kind]
-    bottom_tap, bottom_rail = tap_rail(drawer, cell, columns, tap_kind, 0.0)
-    drawer.pin(cell, 1, body_net, bottom_rail)
+    bottom_tap, bottom_rail = tap_rail(drawer, cell, columns, "ptap", 0.0)
+    drawer.pin(cell, 1, "VSS", bottom_rail)
 
-    # Device rows
-    drawn: list[Row] = []
-    for plan in rows:
-        trial = trial_row(drawer, columns, plan.kind, width, length, plan.role, plan.data)
-        if not drawn:
-            gate_y = max(bottom_tap.top + rule("diff_space_tap") - trial.diffusion_bottom,
-                         bottom_rail.top + rule("metal1_space") - trial.metal_bottom)
+    # NMOS slot above the substrate tap
+    trial_n = trial_row(drawer, columns, "nmos", width, length, role, data)
+    gate_n = snap(max(bottom_tap.top + rule("diff_space_tap") - trial_n.diffusion_bottom,
+                      bottom_rail.top + rule("metal1_space") - trial_n.metal_bottom))
+
+    # PMOS slot clear of the NMOS slot's strip and diffusion
+    trial_p = trial_row(drawer, columns, "pmos", width, length, role, data)
+    gate_p = snap(max(gate_n + trial_n.strip.top + rule("metal1_space") - trial_p.metal_bottom,
+                      gate_n + trial_n.diffusion_top + rule("nwell_space_ndiff") + rule("nwell_enclose_pdiff")
+                      - trial_p.diffusion_bottom))
+
+    # Devices or bare gate strips
+    drawn: dict[str, Row] = {}
+    for kind, gate_y, trial in (("nmos", gate_n, trial_n), ("pmos", gate_p, trial_p)):
+        if kind in populated:
+            row = draw_row(drawer, cell, columns, kind, width, length, gate_y, role, data)
+            span = db.DBox(0.0, row.diffusion_bottom, columns.right, row.diffusion_top)
+            drawer.implant_band(cell, kind, span, 0.0, columns.right)
+            drawn[kind] = row
+            strip = row.strip
         else:
-            below = drawn[-1]
-            gate_y = max(below.strip.top + rule("metal1_space") - trial.metal_bottom,
-                         below.diffusion_top + rule("nwell_space_ndiff") + rule("nwell_enclose_pdiff")
-                         - trial.diffusion_bottom)
-        row = draw_row(drawer, cell, columns, plan.kind, width, length, snap(gate_y), plan.role, plan.data)
-        drawer.pin(cell, 1, plan.gate, row.strip)
-        drawn.append(row)
+            strip = drawer.metal(cell, 1, trial.strip.moved(0.0, gate_y))
+        drawer.pin(cell, 1, gates[kind], strip)
 
-    # Top tap of a two-row cell
-    top_tap = None
-    if len(rows) > 1:
-        rail_bottom, _ = rail_offset(drawer, columns)
-        tap_kind, body_net = body[rows[-1].kind]
-        bottom = max(drawn[-1].strip.top + rule("metal1_space") - rail_bottom,
-                     drawn[-1].diffusion_top + rule("diff_space_tap"),
-                     drawn[-1].contact_pad.top + rule("poly_pad_space_diff"))
-        top_tap, top_rail = tap_rail(drawer, cell, columns, tap_kind, snap(bottom))
-        drawer.pin(cell, 1, body_net, top_rail)
+    # Top tap
+    rail_bottom, _ = rail_offset(drawer, columns)
+    top_bottom = max(gate_p + trial_p.strip.top + rule("metal1_space") - rail_bottom,
+                     gate_p + trial_p.diffusion_top + rule("diff_space_tap"),
+                     gate_p + trial_p.contact_pad.top + rule("poly_pad_space_diff"))
+    top_tap, top_rail = tap_rail(drawer, cell, columns, "ntap", snap(top_bottom))
+    drawer.pin(cell, 1, "VDD", top_rail)
 
-    # Well over the PMOS rows and their tap
-    pmos_rows = [row for row, plan in zip(drawn, rows) if plan.kind == "pmos"]
-    if pmos_rows:
-        enclose = rule("nwell_enclose_pdiff")
-        ntap = top_tap if top_tap is not None else bottom_tap
-        boxes = [box.enlarged(enclose, enclose) for row in pmos_rows for box in row.diffusion]
-        boxes.append(ntap.enlarged(rule("nwell_enclose_ntap"), rule("nwell_enclose_ntap")))
-        well = db.DBox()
-        for box in boxes:
-            well += box
-        if rows[0].kind == "nmos":
-            well.bottom = max(well.bottom, drawn[0].diffusion_top + rule("nwell_space_ndiff"))
-        drawer.well(cell, db.DBox(min(well.left, 0.0), well.bottom, max(well.right, columns.right), well.top))
+    # Well over the PMOS slot and the well tap
+    enclose = rule("nwell_enclose_pdiff")
+    enclose_tap = rule("nwell_enclose_ntap")
+    well = db.DBox(min(0.0, min(box.left for box in trial_p.diffusion) - enclose, top_tap.left - enclose_tap),
+                   gate_p + trial_p.diffusion_bottom - enclose,
+                   max(columns.right, max(box.right for box in trial_p.diffusion) + enclose,
+                       top_tap.right + enclose_tap),
+                   top_tap.top + enclose_tap)
+    drawer.well(cell, well)
 
     # Bit lines over the whole height
-    top = max(drawn[-1].strip.top, top_tap.top if top_tap is not None else 0.0)
+    top = top_tap.top
     half = columns.line_width / 2
     for net, x in (("BL", columns.bit_line), ("BLB", columns.bit_line_bar)):
         line = drawer.metal(cell, 2, db.DBox(x - half, 0.0, x + half, top))
         drawer.pin(cell, 2, net, line)
 
-    # Links to the pairs above and below
-    if rows[0].role == "pair":
-        link_y = drawn[0].lower
+    # Links to the pairs either side, at the NMOS slot's lower landing
+    if role == "pair":
+        link_y = gate_n + trial_n.lower
         wire = rule("metal2_width") / 2
         up = drawer.metal(cell, 2, db.DBox(0.0, link_y - wire, columns.device_a, link_y + wire))
-        if len(drawn) > 1:
-            drawer.metal(cell, 2, db.DBox(columns.device_a - half, link_y, columns.device_a + half,
-                                          max(row.lower for row in drawn)))
         drawer.pin(cell, 2, "UP", up)
         down = drawer.metal(cell, 2, db.DBox(columns.device_b, link_y - wire, columns.right, link_y + wire))
-        drawer.metal(cell, 2, db.DBox(columns.device_b - half, link_y, columns.device_b + half,
-                                      max(row.upper for row in drawn)))
         drawer.pin(cell, 2, "DN", down)
+        lowers = [row.lower for row in drawn.values()]
+        uppers = [row.upper for row in drawn.values()]
+        if max(lowers) > link_y:
+            drawer.metal(cell, 2, db.DBox(columns.device_a - half, link_y, columns.device_a + half, max(lowers)))
+        drawer.metal(cell, 2, db.DBox(columns.device_b - half, link_y, columns.device_b + half, max(uppers)))
 
     drawer.box(cell, "boundary", db.DBox(0.0, 0.0, columns.right, top))
     return cell

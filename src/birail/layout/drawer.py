@@ -94,6 +94,10 @@ class Drawer:
         """Cover box with the implant of "nmos" or "pmos" diffusion, where the kit draws one."""
         raise NotImplementedError
 
+    def implant_band(self, cell: db.Cell, kind: str, box: db.DBox, left: float, right: float) -> None:
+        """Cover box with its implant, stretched from left to right so that neighbouring cells share it."""
+        raise NotImplementedError
+
     def well(self, cell: db.Cell, box: db.DBox) -> db.DBox:
         """Draw the n-well that holds PMOS devices and well taps."""
         raise NotImplementedError

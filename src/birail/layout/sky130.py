@@ -83,6 +83,11 @@ class Sky130Drawer(Drawer):
         enclose = self.kit.rule("implant_enclose_diff")
         self.box(cell, layer, box.enlarged(enclose, enclose))
 
+    def implant_band(self, cell: db.Cell, kind: str, box: db.DBox, left: float, right: float) -> None:
+        layer = {"nmos": "nsdm", "pmos": "psdm", "ptap": "psdm", "ntap": "nsdm"}[kind]
+        enclose = self.kit.rule("implant_enclose_diff")
+        self.box(cell, layer, db.DBox(left, box.bottom - enclose, right, box.top + enclose))
+
     def tap(self, cell: db.Cell, kind: str, box: db.DBox) -> db.DBox:
         rule = self.kit.rule
         tap = self.box(cell, "tap", box)

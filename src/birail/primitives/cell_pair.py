@@ -7,7 +7,7 @@ import hdl21 as h
 import klayout.db as db
 
 from ..kits import Kit, KitError
-from ..layout.assembly import RowPlan, draw_bit_line_cell
+from ..layout.assembly import draw_bit_line_cell
 from .common import Sizes, body_net, drawer_for, module
 
 GATES = {"nmos": "WL", "pmos": "WLB"}
@@ -40,9 +40,7 @@ class CellPair:
 
     @property
     def ports(self) -> list[str]:
-        gates = [GATES[kind] for kind in self.kinds]
-        bodies = [body_net(kind) for kind in self.kinds]
-        return ["BL", "BLB", "UP", "DN", *gates, *sorted(bodies, reverse=True)]
+        return ["BL", "BLB", "UP", "DN", "WL", "WLB", "VSS", "VDD"]
 
     def schematic(self, kit: Kit, name: str) -> h.Module:
         self.check(kit)
@@ -62,6 +60,5 @@ class CellPair:
         self.check(kit)
         layout = db.Layout()
         drawer = drawer_for(kit, layout)
-        rows = [RowPlan(kind, GATES[kind], "pair", self.data) for kind in self.kinds]
-        draw_bit_line_cell(drawer, name, rows, self.sizes.width, self.sizes.length)
+        draw_bit_line_cell(drawer, name, "pair", GATES, self.kinds, self.sizes.width, self.sizes.length, self.data)
         return layout

@@ -7,7 +7,7 @@ import hdl21 as h
 import klayout.db as db
 
 from ..kits import Kit, KitError
-from ..layout.assembly import RowPlan, draw_bit_line_cell
+from ..layout.assembly import draw_bit_line_cell
 from .common import Sizes, body_net, drawer_for, module
 
 GATES = {"nmos": "EQ", "pmos": "EQB"}
@@ -27,7 +27,7 @@ class Equalizer:
 
     @property
     def ports(self) -> list[str]:
-        return ["BL", "BLB", GATES[self.kind], body_net(self.kind)]
+        return ["BL", "BLB", "EQ", "EQB", "VSS", "VDD"]
 
     def schematic(self, kit: Kit, name: str) -> h.Module:
         self.check(kit)
@@ -42,6 +42,5 @@ class Equalizer:
         self.check(kit)
         layout = db.Layout()
         drawer = drawer_for(kit, layout)
-        draw_bit_line_cell(drawer, name, [RowPlan(self.kind, GATES[self.kind], "equalizer")],
-                           self.sizes.width, self.sizes.length)
+        draw_bit_line_cell(drawer, name, "equalizer", GATES, [self.kind], self.sizes.width, self.sizes.length)
         return layout

@@ -1,0 +1,156 @@
+"""Device check of schematic netlists."""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+from ..kits import Kit
+
+# Largest plausible channel in um; the smallest is the kit's minimum
+LARGEST_WIDTH = 100.0
+LARGEST_LENGTH = 20.0
+
+# Microns in one unit of the kit's netlist sizes
+MICRONS_PER_UNIT = {"um": Decimal(1), "m": Decimal("1e6")}
+
+# SPICE scale suffixes; a bare m is milli, as in every SPICE
+SCALE = {"": "1", "t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3",
+         "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15"}
+
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|[^\s'\"{}]+)\s*")
+
+
+class NetlistError(ValueError):
+    """A netlist with a device, a size or a line that the kit does not allow."""
+
+
+@dataclass(frozen=True)
+class Device:
+    """One transistor of a netlist, with its sizes in um."""
+
+    subcircuit: str
+    name: str
+    model: str
+    kind: str
+    width: float
+    length: float
+
+
+def read_netlist(path: Path | str, kit: Kit) -> list[Device]:
+    """The transistors of a netlist file, checked against the kit."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"netlist {path} does not exist")
+    return check_netlist(path.read_text(), kit, str(path))
+
+
+def check_netlist(text: str, kit: Kit, source: str = "netlist") -> list[Device]:
+    """The transistors of SPICE text, checked against the kit."""
+    cards = join_cards(text, source)
+    defined = {words[1].lower() for _, words in cards if words[0].lower() == ".subckt" and len(words) > 1}
+    devices: list[Device] = []
+    subcircuit = ""
+    for line, words in cards:
+        where = f"{source} line {line}"
+        keyword = words[0].lower()
+
+        # Subcircuit frame
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            subcircuit = words[1]
+            continue
+        if keyword in (".ends", ".end"):
+            subcircuit = ""
+            continue
+
+        # Transistors, and instances of subcircuits defined here
+        if keyword[0] not in "xm":
+            raise NetlistError(f"{where}: cannot parse '{' '.join(words)}'")
+        device = read_instance(" ".join(words), kit, where, subcircuit, defined)
+        if device is not None:
+            devices.append(device)
+
+    if not devices:
+        raise NetlistError(f"{source}: no transistors found")
+    return devices
+
+
+def join_cards(text: str, source: str) -> list[tuple[int, list[str]]]:
+    """Statements with their first line number, comments dropped and continuations joined."""
+    cards: list[tuple[int, list[str]]] = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise NetlistError(f"{source} line {number}: continuation with nothing to continue")
+            cards[-1][1].extend(line[1:].split())
+            continue
+        cards.append((number, line.split()))
+    return cards
+
+
+def read_instance(text: str, kit: Kit, where: str, subcircuit: str, defined: set[str]) -> Device | None:
+    """The transistor of one instance statement, or None for a subcircuit of the same netlist."""
+    kinds = {kit.nmos.lower(): "nmos", kit.pmos.lower(): "pmos"}
+
+    # Split terminals and model from parameters
+    first = PARAMETER.search(text)
+    head = text if first is None else text[:first.start()]
+    tail = "" if first is None else text[first.start():]
+    parameters: dict[str, str] = {}
+    position = 0
+    while position < len(tail):
+        match = PARAMETER.match(tail, position)
+        if match is None:
+            raise NetlistError(f"{where}: cannot parse parameters '{tail[position:]}'")
+        parameters[match.group(1).lower()] = match.group(2).strip("'\"{}")
+        position = match.end()
+    words = head.split()
+    if len(words) < 3:
+        raise NetlistError(f"{where}: cannot parse '{text}'; an instance needs a name, terminals and a model")
+    name, terminals, model = words[0], words[1:-1], words[-1]
+
+    # Model of the kit
+    if model.lower() in defined:
+        return None
+    if model.lower() not in kinds:
+        raise NetlistError(f"{where}: {name} is a '{model}', which is not a device of kit {kit.name}; "
+                           f"the kit allows {kit.nmos} and {kit.pmos}")
+    kind = kinds[model.lower()]
+    if len(terminals) != 4:
+        raise NetlistError(f"{where}: {name} has {len(terminals)} terminals, not drain, gate, source and body")
+
+    # Sizes in um within the plausible range
+    width = read_size(parameters, "w", kit, where, name)
+    length = read_size(parameters, "l", kit, where, name)
+    check_range(width, kit.minimum_width[kind], LARGEST_WIDTH, "width", kit, where, name)
+    check_range(length, kit.minimum_length[kind], LARGEST_LENGTH, "length", kit, where, name)
+    return Device(subcircuit=subcircuit, name=name, model=model, kind=kind, width=width, length=length)
+
+
+def read_size(parameters: dict[str, str], key: str, kit: Kit, where: str, name: str) -> float:
+    """A size parameter converted from the kit's netlist unit to um."""
+    if key not in parameters:
+        raise NetlistError(f"{where}: {name} has no {key}")
+    if kit.spice_unit not in MICRONS_PER_UNIT:
+        raise NetlistError(f"kit {kit.name} has an unknown size unit '{kit.spice_unit}'")
+    value = parameters[key].strip()
+    match = NUMBER.fullmatch(value)
+    if match is None:
+        raise NetlistError(f"{where}: {name} has {key}='{value}', which is not a number")
+    scale = Decimal(SCALE[(match.group(2) or "").lower()])
+    microns = Decimal(match.group(1)) * scale * MICRONS_PER_UNIT[kit.spice_unit]
+    return round(float(microns), 6)
+
+
+def check_range(value: float, least: float, greatest: float, what: str, kit: Kit, where: str, name: str) -> None:
+    unit = "plain numbers in um" if kit.spice_unit == "um" else "metres"
+    if not least <= value <= greatest:
+        raise NetlistError(f"{where}: {name} {what} {value:g} um is outside {least:g} to {greatest:g} um; "
+                           f"kit {kit.name} netlists give sizes in {unit}")
