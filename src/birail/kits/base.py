@@ -1,6 +1,7 @@
 """Kit interface."""
 from __future__ import annotations
 
+import math
 import os
 from dataclasses import dataclass, field
 from typing import Any, Callable
@@ -77,8 +78,9 @@ class Kit:
         return self.hdl21_mos(kind, self.spice_size(width), self.spice_size(length))
 
     def check_size(self, kind: str, width: float, length: float) -> None:
-        if not isinstance(width, (int, float)) or not isinstance(length, (int, float)):
-            raise KitError(f"{kind} width and length must be numbers, got {width!r} and {length!r}")
+        for value in (width, length):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise KitError(f"{kind} width and length must be finite numbers in um, got {width!r} and {length!r}")
         if width < self.minimum_width[kind]:
             raise KitError(f"{kind} width {width} um is under the kit minimum {self.minimum_width[kind]} um")
         if length < self.minimum_length[kind]:

@@ -31,8 +31,8 @@ RULES = {
     "diff_extend_poly": 0.23,  # Act.c
     "diff_area": 0.122,  # Act.d
     # One contact in its Activ; taps are Activ too, so Act.b spaces them
-    "tap_width": 0.30,
-    "diff_tap_space": 0.21,  # Act.b
+    "tap_height": 0.30,  # Cnt.a and Cnt.c
+    "diff_space_tap": 0.25,  # Act.b, with pSD.d and pSD.d1
     # NWell
     "nwell_width": 0.62,  # NW.a
     "nwell_space": 0.62,  # NW.b, same net
@@ -63,6 +63,7 @@ RULES = {
     "diff_enclose_cont": 0.07,  # Cnt.c
     "poly_enclose_cont": 0.07,  # Cnt.d
     "poly_cont_space_diff": 0.14,  # Cnt.e
+    "poly_pad_space_diff": 0.07,  # Cnt.e less Cnt.d
     "cont_space_gate": 0.11,  # Cnt.f
     "implant_space_cont": 0.09,  # Cnt.g1
     "implant_enclose_cont": 0.09,  # Cnt.g2
@@ -91,6 +92,15 @@ PCELL_PATHS = (
     "ihp-sg13g2/libs.tech/klayout/python/pycell4klayout-api/source/python",
 )
 
+
+
+def hdl21_mos(kind, width, length):
+    import ihp_hdl21 as pdk
+
+    device = {"nmos": pdk.primitives.LV_NMOS, "pmos": pdk.primitives.LV_PMOS}[kind]
+    return device(pdk.IhpMosParams(w=width, l=length))
+
+
 KIT = Kit(
     name="sg13g2",
     signoff_kit="ihp-sg13g2",
@@ -103,4 +113,5 @@ KIT = Kit(
     rules=RULES,
     minimum_width={"nmos": 0.15, "pmos": 0.15},
     minimum_length={"nmos": 0.13, "pmos": 0.13},
+    hdl21_mos=hdl21_mos,
 )

@@ -97,15 +97,16 @@ def draw_bit_line_cell(drawer: Drawer, name: str, role: str, gates: dict[str, st
     if role == "pair":
         link_y = gate_n + trial_n.lower
         wire = rule("metal2_width") / 2
-        up = drawer.metal(cell, 2, db.DBox(0.0, link_y - wire, columns.device_a, link_y + wire))
+        up = drawer.metal(cell, 2, db.DBox(0.0, link_y - wire, columns.device_a + half, link_y + wire))
         drawer.pin(cell, 2, "UP", up)
-        down = drawer.metal(cell, 2, db.DBox(columns.device_b, link_y - wire, columns.right, link_y + wire))
+        down = drawer.metal(cell, 2, db.DBox(columns.device_b - half, link_y - wire, columns.right, link_y + wire))
         drawer.pin(cell, 2, "DN", down)
         lowers = [row.lower for row in drawn.values()]
         uppers = [row.upper for row in drawn.values()]
         if max(lowers) > link_y:
-            drawer.metal(cell, 2, db.DBox(columns.device_a - half, link_y, columns.device_a + half, max(lowers)))
-        drawer.metal(cell, 2, db.DBox(columns.device_b - half, link_y, columns.device_b + half, max(uppers)))
+            drawer.metal(cell, 2, db.DBox(columns.device_a - half, link_y - wire,
+                                          columns.device_a + half, max(lowers)))
+        drawer.metal(cell, 2, db.DBox(columns.device_b - half, link_y - wire, columns.device_b + half, max(uppers)))
 
     drawer.box(cell, "boundary", db.DBox(0.0, 0.0, columns.right, top))
     return cell

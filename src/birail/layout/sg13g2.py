@@ -6,8 +6,7 @@ import sys
 
 import klayout.db as db
 
-from ..kits import KitError
-from ..kits import sg13g2
+from ..kits import KitError, sg13g2
 from .drawer import Drawer, Terminals
 
 # Layers kept from a transistor PCell
@@ -185,6 +184,13 @@ class Sg13g2Drawer(Drawer):
         self.kit.device(kind)
         if kind == "pmos":
             self.box(cell, "psd", box)
+
+    def implant_band(self, cell: db.Cell, kind: str, box: db.DBox, left: float, right: float) -> None:
+        """Stretch pSD over a PMOS row or a substrate tap; NMOS rows and well taps need none."""
+        rule = self.kit.rule
+        enclose = {"pmos": rule("implant_enclose_diff"), "ptap": rule("implant_enclose_ptap")}.get(kind)
+        if enclose is not None:
+            self.box(cell, "psd", db.DBox(left, box.bottom - enclose, right, box.top + enclose))
 
     def well(self, cell: db.Cell, box: db.DBox) -> db.DBox:
         return self.box(cell, "nwell", box)

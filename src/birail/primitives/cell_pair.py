@@ -29,7 +29,7 @@ class CellPair:
     def check(self, kit: Kit) -> None:
         if self.kind not in ("nmos", "pmos", "link"):
             raise KitError(f"cell pair kind '{self.kind}' is not nmos, pmos or link")
-        if self.data not in (0, 1):
+        if isinstance(self.data, bool) or self.data not in (0, 1):
             raise KitError(f"cell pair data must be 0 or 1, got {self.data!r}")
         for kind in self.kinds:
             self.sizes.check(kit, kind)

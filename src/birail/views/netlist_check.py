@@ -8,14 +8,16 @@ from pathlib import Path
 
 from ..kits import Kit
 
-# Largest plausible channel in um; the smallest is the kit's minimum
+# Cap plausible channels in um
+# The least plausible sizes are the kit's minimums.
 LARGEST_WIDTH = 100.0
 LARGEST_LENGTH = 20.0
 
-# Microns in one unit of the kit's netlist sizes
+# Convert netlist units to um
 MICRONS_PER_UNIT = {"um": Decimal(1), "m": Decimal("1e6")}
 
-# SPICE scale suffixes; a bare m is milli, as in every SPICE
+# Scale SPICE suffixes
+# A bare m is milli, so w='0.6m' in a metre kit is 600 um, not a typo for 0.6u.
 SCALE = {"": "1", "t": "1e12", "g": "1e9", "meg": "1e6", "k": "1e3", "m": "1e-3",
          "u": "1e-6", "n": "1e-9", "p": "1e-12", "f": "1e-15"}
 
@@ -57,7 +59,7 @@ def check_netlist(text: str, kit: Kit, source: str = "netlist") -> list[Device]:
         where = f"{source} line {line}"
         keyword = words[0].lower()
 
-        # Subcircuit frame
+        # Track the subcircuit
         if keyword == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{where}: .subckt without a name")
@@ -67,7 +69,7 @@ def check_netlist(text: str, kit: Kit, source: str = "netlist") -> list[Device]:
             subcircuit = ""
             continue
 
-        # Transistors, and instances of subcircuits defined here
+        # Read instances
         if keyword[0] not in "xm":
             raise NetlistError(f"{where}: cannot parse '{' '.join(words)}'")
         device = read_instance(" ".join(words), kit, where, subcircuit, defined)
@@ -116,7 +118,7 @@ def read_instance(text: str, kit: Kit, where: str, subcircuit: str, defined: set
         raise NetlistError(f"{where}: cannot parse '{text}'; an instance needs a name, terminals and a model")
     name, terminals, model = words[0], words[1:-1], words[-1]
 
-    # Model of the kit
+    # Match the kit's models
     if model.lower() in defined:
         return None
     if model.lower() not in kinds:
@@ -126,7 +128,7 @@ def read_instance(text: str, kit: Kit, where: str, subcircuit: str, defined: set
     if len(terminals) != 4:
         raise NetlistError(f"{where}: {name} has {len(terminals)} terminals, not drain, gate, source and body")
 
-    # Sizes in um within the plausible range
+    # Check sizes in um
     width = read_size(parameters, "w", kit, where, name)
     length = read_size(parameters, "l", kit, where, name)
     check_range(width, kit.minimum_width[kind], LARGEST_WIDTH, "width", kit, where, name)

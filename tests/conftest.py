@@ -1,0 +1,78 @@
+"""Cells built once for the test session."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from birail import build
+from birail.kits import get_kit
+from birail.primitives import cells
+
+KITS = ["sky130", "sg13g2"]
+
+
+class BuiltViews:
+    """GDS and SPICE views of every cell, built on first use with the build module.
+
+    Each cell is built alone. When the build stops at the layout, the
+    schematic is written by itself, so that a kit whose drawing is missing
+    still shows its netlists. A failure is kept and raised again in every
+    test that needs the missing view.
+    """
+
+    def __init__(self, root: Path):
+        self.root = root
+        self.outcomes: dict[tuple[str, str, str], Path | Exception] = {}
+
+    def gds(self, kit_name: str, cell_name: str) -> Path:
+        return self.view("gds", kit_name, cell_name)
+
+    def spice(self, kit_name: str, cell_name: str) -> Path:
+        return self.view("spice", kit_name, cell_name)
+
+    def view(self, view: str, kit_name: str, cell_name: str) -> Path:
+        if (view, kit_name, cell_name) not in self.outcomes:
+            self.make(kit_name, cell_name)
+        outcome = self.outcomes[(view, kit_name, cell_name)]
+        if isinstance(outcome, Exception):
+            raise RuntimeError(f"the {view} view of {kit_name} {cell_name} was not built: "
+                               f"{type(outcome).__name__}: {outcome}") from outcome
+        return outcome
+
+    def make(self, kit_name: str, cell_name: str) -> None:
+        out = self.root / kit_name
+        gds = out / "gds" / f"{cell_name}.gds"
+        spice = out / "spice" / f"{cell_name}.spice"
+
+        # Build both views as the build command does
+        layout_failure = schematic_failure = None
+        try:
+            build.build(kit_name, out, [cell_name])
+        except Exception as error:
+            print(f"build of {kit_name} {cell_name} failed: {type(error).__name__}: {error}")
+            layout_failure = schematic_failure = error
+
+        # Write the schematic alone after a failed layout
+        if layout_failure is not None and not spice.exists():
+            try:
+                kit = get_kit(kit_name)
+                spice.parent.mkdir(parents=True, exist_ok=True)
+                build.write_schematic(cells(kit)[cell_name].schematic(kit, cell_name), spice)
+            except Exception as error:
+                print(f"schematic of {kit_name} {cell_name} failed: {type(error).__name__}: {error}")
+                schematic_failure = error
+
+        self.outcomes[("gds", kit_name, cell_name)] = gds if gds.exists() else layout_failure
+        self.outcomes[("spice", kit_name, cell_name)] = spice if spice.exists() else schematic_failure
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory) -> BuiltViews:
+    return BuiltViews(tmp_path_factory.mktemp("build"))
+
+
+def kit_cells(*kinds: str) -> list[tuple[str, str]]:
+    """Every (kit, cell) pair, or those whose cell name starts with one of kinds."""
+    return [(kit_name, cell_name) for kit_name in KITS for cell_name in cells(get_kit(kit_name))
+            if not kinds or cell_name.startswith(kinds)]

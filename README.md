@@ -1,0 +1,73 @@
+# birail-rom-primitives
+
+birail-rom-primitives is a Python library of layout primitives for a charge-recycling ROM (CR-ROM) read path, drawn for SKY130 and for IHP SG13G2 from one source. A CR-ROM reads each bit as the sign of a small differential on a pair of bit lines, and stacks several pairs between the supply and ground so that the charge taken from the supply is used once by every pair on its way down (A Low Power Charge-Recycling ROM Architecture, section 2.1). The library is meant for coefficient ROMs in ultra-low-power sensor chips.
+
+This release holds the cells that the array is tiled from. The sense amplifiers, multiplexers, timer and the 16-row group follow.
+
+## Set-up
+
+You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command on your PATH, and `PDK_ROOT` pointing at a folder that holds `sky130A` and `ihp-sg13g2`. Two commands do the rest on a fresh machine. Both make the virtual environment `.venv` from `requirements.txt` first where it is missing.
+
+| command | what it does |
+|---|---|
+| `make` | builds the layout (GDS) and the schematic (SPICE) of every signed-off cell on both kits into `build/sky130/` and `build/sg13g2/` |
+| `make test` | runs the pytest tests and `signoff run` on both kits' configurations |
+
+`make link-bench` runs the link bench described below.
+
+## Sign-off
+
+The project's sign-off is the `signoff` command of this machine, run on `signoff/crrom_sky130.toml` and `signoff/crrom_sg13g2.toml`. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. Anything that is not built or not met yet stands in `signoff/pending`, which CI prints.
+
+Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eight cells, and every open item is on the pending list.
+
+## Cells
+
+Every cell comes from a parameterised generator in `src/birail/primitives/`. One parameter set gives both the schematic and the layout. The schematic is an Hdl21 module of the kit's own device module (`sky130_hdl21` or `ihp_hdl21`), written as SPICE.
+
+| cell | devices |
+|---|---|
+| `cell_pair_nmos_data1`, `cell_pair_nmos_data0` | two NMOS cell devices on WL |
+| `cell_pair_pmos_data1`, `cell_pair_pmos_data0` | two PMOS cell devices on WLB |
+| `cell_pair_link_data1`, `cell_pair_link_data0` | two transmission gates on WL and WLB, for the pairs next to VCC/2 |
+| `equalizer_nmos` | one NMOS switch across the pair, on EQ |
+| `equalizer_pmos` | one PMOS switch across the pair, on EQB |
+
+In a cell pair, device A joins the pair's high line to the link node above (UP) and device B joins the low line to the link node below (DN). For data 1 the high line is BL, and for data 0 it is BLB. The two data versions differ only in via1.
+
+| device | SKY130 W/L (um) | SG13G2 W/L (um) |
+|---|---|---|
+| cell devices | 0.84 / 0.15 | 0.60 / 0.13 |
+| equalize switch | 0.84 / 0.15 | 0.60 / 0.13 |
+
+### Ports
+
+| port | layer | meaning |
+|---|---|---|
+| BL, BLB | second metal, vertical | the pair's two bit lines |
+| UP, DN | second metal, at the left and right edges | link nodes to the pair above and below (cell pairs only) |
+| WL, WLB | first metal, horizontal | word line and its complement (cell pairs) |
+| EQ, EQB | first metal, horizontal | equalize line and its complement (equalizers) |
+| VSS | first metal, bottom rail | substrate tap |
+| VDD | first metal, top rail | n-well tap |
+
+### Row template
+
+Every cell is drawn on the same row template, so that the cells of one array row abut without new wiring. From the bottom, a cell holds the substrate tap with the VSS rail, the NMOS slot with its gate strip, the PMOS slot in the n-well with its gate strip, and the well tap with the VDD rail. A slot without devices still carries its gate strip and the well. The bit lines run over the whole height, and UP and DN leave the cell at the same height on both sides. Mirror every other row about its rail, so that VSS meets VSS and VDD meets VDD.
+
+## Layout on each kit
+
+On SKY130 the project draws every device from the kit module's rules with klayout.db (diffusion, poly, contacts, local interconnect, implants, well and taps). On SG13G2 the transistors are the kit's SG13_dev PCells, placed with klayout.db from a plain Python process. Every layer number and rule value lives in `src/birail/kits/`.
+
+## Repository
+
+| path | holds |
+|---|---|
+| `src/birail/kits/` | the kit interface and one module for each kit |
+| `src/birail/layout/` | device drawing for each kit, the bit-line row template |
+| `src/birail/primitives/` | the cell generators |
+| `src/birail/views/` | readers and checks of the built views |
+| `benches/` | ngspice decks |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests |
+| `doc/` | the design review table and the bench pages |
