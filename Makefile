@@ -2,7 +2,7 @@
 
 KITS := sky130 sg13g2
 PYTHON := .venv/bin/python
-RUN := PYTHONPATH=src $(PYTHON)
+RUN := PYTHONPATH=src PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON)
 
 .PHONY: all setup cells test pytest signoff link-bench clean
 
@@ -32,6 +32,20 @@ signoff: cells
 test: pytest signoff
 
 link-bench: cells
+	@mkdir -p build/link
+	@# Run each kit, corner and view in its own folder, one core each
+	@for kit in $(KITS); do for corner in tt ss_cold; do for view in schematic extracted; do \
+		run=$$kit-$$corner-$$view; \
+		flag=$$(test $$view = schematic && echo --schematic); \
+		echo "link bench: $$kit $$corner $$view"; \
+		signoff sim signoff/crrom_$$kit.toml link --corner $$corner $$flag -j 1 --out build/link/runs/$$run \
+			> build/link/$$run.log || { cat build/link/$$run.log; exit 1; }; \
+		sed -n 's/^link [^:]*: //p' build/link/$$run.log | tr ',' '\n' \
+			| awk -F= '$$2 ~ /^[-+0-9.e]+$$/ { gsub(/ /, "", $$1); print $$1 " = " $$2 }' > build/link/$$run.txt; \
+		test "$$(wc -l < build/link/$$run.txt)" -eq 2 \
+			|| { cat build/link/$$run.log; echo "link bench: $$run gave no settling time"; exit 1; }; \
+		sed 's/^/  /' build/link/$$run.txt; \
+	done; done; done
 
 clean:
 	rm -rf build
