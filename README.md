@@ -19,7 +19,20 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command
 
 The project's sign-off is the `signoff` command of this machine, run on `signoff/crrom_sky130.toml` and `signoff/crrom_sg13g2.toml`. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. Anything that is not built or not met yet stands in `signoff/pending`, which CI prints.
 
-Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eight cells, and every open item is on the pending list.
+Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eight cells, and the open items are the specification's rows of the blocks that are not built yet, as listed in `signoff/pending`.
+
+### Flow time
+
+The times below come from `signoff run` at commit df71e8a, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it.
+
+| check | SKY130, 8 cores | SKY130, 2 cores | SG13G2, 8 cores | SG13G2, 2 cores |
+|---|---|---|---|---|
+| lock | 0 s | 0 s | 0 s | 0 s |
+| drc | 6 s | 13 s | 10 s | 22 s |
+| lvs | 2 s | 7 s | 1 s | 4 s |
+| pex | 2 s | 7 s | 1 s | 4 s |
+| spec | 0 s | 0 s | 0 s | 0 s |
+| whole run | 6.7 s | 13.7 s | 10.7 s | 23.3 s |
 
 ## Cells
 
@@ -58,6 +71,21 @@ Every cell is drawn on the same row template, so that the cells of one array row
 ## Layout on each kit
 
 On SKY130 the project draws every device from the kit module's rules with klayout.db (diffusion, poly, contacts, local interconnect, implants, well and taps). On SG13G2 the transistors are the kit's SG13_dev PCells, placed with klayout.db from a plain Python process. Every layer number and rule value lives in `src/birail/kits/`.
+
+## Link bench
+
+The link between pair 2 and pair 3 sits near VCC/2, where a single device has little gate drive. The link bench joins two 25 fF lines at 0.625 VCC and 0.375 VCC through that link and gives the time until the two lines differ by less than 1% of their mean. It measures a single-device link (the PMOS device of pair 2 in series with the NMOS device of pair 3) and the transmission-gate link of the link cells. `doc/link-bench.md` describes the bench, and `make link-bench` runs it.
+
+These times in ns come from `make link-bench` at commit df71e8a.
+
+| kit | link | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted |
+|---|---|---|---|---|---|
+| SKY130 | single device | 3.04 | 3.01 | 310 | 280 |
+| SKY130 | transmission gate | 1.43 | 1.59 | 48.2 | 60.5 |
+| SG13G2 | single device | 2.24 | 2.35 | 46.7 | 50.9 |
+| SG13G2 | transmission gate | 1.36 | 1.49 | 30.4 | 31.8 |
+
+The transmission gate is five to six times faster than the single device on SKY130 at ss_cold, and about 1.6 times faster on SG13G2. At the present device sizes it still takes 30 to 61 ns at ss_cold to settle to 1%, which is longer than the specification's access limit of 20 ns. The block's charge-sharing delay and the sizing of the link cells have to be set against that.
 
 ## Repository
 

@@ -18,7 +18,7 @@ This table follows each finding of the design review of the charge-recycling ROM
 | B5 | stretch energy ratio at 16 rows | comparison group energy bench and the study against rows | planned, step 8 |
 | L1 | ladder decay after a long clock stop | wake-up bench and a leakage-decay run at ff_hot | planned, steps 2 and 6 |
 | L2 | gaps that collapse at opposite corners | timer bench, every gap at every corner | planned, step 4 |
-| L3 | single devices near VCC/2 at ss_cold | link bench, `make link-bench`, single-device and transmission-gate link at tt and ss_cold, schematic and extracted | covered |
+| L3 | single devices near VCC/2 at ss_cold | link bench, `make link-bench`, single-device and transmission-gate link at tt and ss_cold, schematic and extracted | covered by the bench, which shows the gate faster than one device but still slower than the access limit at ss_cold at the present sizes; the sizing is planned with the block, step 5 |
 
 ## Second review
 
