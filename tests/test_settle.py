@@ -72,7 +72,7 @@ def test_resistor_against_hand_calculation(tmp_path):
     # Compare with (R C / 2) ln 50
     for name, ohms in (("single_ns", 10e3), ("gate_ns", 40e3)):
         expected = hand_ns(ohms)
-        print(f"  {name}: {figures[name]:.4f} ns against {expected:.4f} ns by hand")
+        print(f"  {name}: {figures[name]:.4f} ns against {expected:.4f} ns from (R C / 2) ln 50")
         assert figures[name] == pytest.approx(expected, rel=0.01)
 
 
@@ -100,7 +100,7 @@ def test_band_edge(tmp_path):
     tau = 10e3 * LINE / 2
     start, steady, band = 0.25 * VOLTS, 0.0099 * VOLTS / 2, 0.01 * VOLTS / 2
     expected = tau * math.log((start - steady) / (band - steady)) * 1e9
-    print(f"  inside: {figures.get('single_ns')} ns against {expected:.4f} ns by hand")
+    print(f"  inside: {figures.get('single_ns')} ns against {expected:.4f} ns from (R C / 2) ln 50")
     assert figures["single_ns"] == pytest.approx(expected, rel=0.01)
 
     # Expect no figure from the outside case

@@ -87,6 +87,25 @@ These times in ns come from `make link-bench` at commit df71e8a.
 
 The transmission gate is five to six times faster than the single device on SKY130 at ss_cold, and about 1.6 times faster on SG13G2. At the present device sizes it still takes 30 to 61 ns at ss_cold to settle to 1%, which is longer than the specification's access limit of 20 ns. The block's charge-sharing delay and the sizing of the link cells have to be set against that.
 
+## Coupling to the gate strips
+
+Each bit line's first-metal stubs lie next to a gate strip, so a word-line or equalize edge couples into the two lines unequally. `signoff extract` on both configurations at commit d840531 gives these coupling capacitances in fF for data 1, where BL is the high line.
+
+| cell | kit | BL to WL or EQ | BL to WLB or EQB | BLB to WL or EQ | BLB to WLB or EQB |
+|---|---|---|---|---|---|
+| `cell_pair_nmos_data1` | SKY130 | 0.244 | 0.039 | 0.065 | 0.038 |
+| `cell_pair_pmos_data1` | SKY130 | 0.040 | 0.238 | 0.193 | 0.060 |
+| `cell_pair_link_data1` | SKY130 | 0.239 | 0.238 | 0.218 | 0.058 |
+| `equalizer_nmos` | SKY130 | 0.242 | 0.039 | 0.053 | 0.038 |
+| `equalizer_pmos` | SKY130 | 0.038 | 0.237 | 0.198 | 0.048 |
+| `cell_pair_nmos_data1` | SG13G2 | 0.373 | 0.019 | 0.044 | 0.019 |
+| `cell_pair_pmos_data1` | SG13G2 | 0.023 | 0.370 | 0.210 | 0.041 |
+| `cell_pair_link_data1` | SG13G2 | 0.372 | 0.370 | 0.233 | 0.040 |
+| `equalizer_nmos` | SG13G2 | 0.370 | 0.019 | 0.031 | 0.019 |
+| `equalizer_pmos` | SG13G2 | 0.019 | 0.367 | 0.213 | 0.028 |
+
+Against a line of 25 fF, a full-swing edge on 0.2 fF moves a line by about 14 mV on SKY130. When WL rises and WLB falls, a PMOS cell pair's high line is pulled down and its low line up, which shrinks that pair's split while its links are still sharing charge. The equalizer's own edges leave a pair with a small offset between BL and BLB before evaluate starts. Expect the block's read benches to show both effects.
+
 ## Repository
 
 | path | holds |

@@ -19,7 +19,7 @@ In each link the DN node of the pair 2 cell is joined to the UP node of the pair
 
 You run all eight cases with `make link-bench`. It calls `signoff sim signoff/crrom_KIT.toml link --corner C` for each kit at tt and ss_cold, once with `--schematic` and once on the extracted cells, each on one core in its own folder under `build/link/runs/`. Each run writes its two figures to `build/link/KIT-CORNER-VIEW.txt` as `single_ns = number` and `gate_ns = number`. A link that has not settled by the end of the run prints no figure, and the target stops with an error.
 
-You run one case by hand with the command below.
+You run a single case with the command below.
 
 ```
 signoff sim signoff/crrom_sky130.toml link --corner ss_cold --schematic -j 1 --out build/link/runs/mine
