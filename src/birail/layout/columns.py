@@ -120,7 +120,7 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
     drawer.poly(cell, db.DBox(device_a.gate.right - poly_width, device_a.gate.bottom,
                               max(last_gate.left + poly_width, columns.middle + poly_width / 2), device_a.gate.top))
     trial_drawer = type(drawer)(drawer.kit, db.Layout())
-    pad, contact_metal = trial_drawer.poly_contact(trial_drawer.layout.create_cell("trial"), 0.0, 0.0)
+    _, contact_metal = trial_drawer.poly_contact(trial_drawer.layout.create_cell("trial"), 0.0, 0.0)
     contact_y = drawer.kit.snap(upper_stub.top + rule("metal1_space") - contact_metal.bottom)
     drawer.poly(cell, db.DBox(columns.middle - poly_width / 2, device_a.gate.bottom,
                               columns.middle + poly_width / 2, contact_y))

@@ -2,7 +2,7 @@
 
 birail-rom-primitives is a Python library of layout primitives for a charge-recycling ROM (CR-ROM) read path, drawn for SKY130 and for IHP SG13G2 from one source. A CR-ROM reads each bit as the sign of a small differential on a pair of bit lines, and stacks several pairs between the supply and ground so that the charge taken from the supply is used once by every pair on its way down (A Low Power Charge-Recycling ROM Architecture, section 2.1). The library is meant for coefficient ROMs in ultra-low-power sensor chips.
 
-This release holds the cells that the array is tiled from. The sense amplifiers, multiplexers, timer and the 16-row group follow.
+So far the library holds the cells that the array is tiled from. The sense amplifiers, multiplexers, timer and the 16-row group are still to come, as `signoff/pending` lists.
 
 ## Set-up
 
