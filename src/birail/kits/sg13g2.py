@@ -31,7 +31,7 @@ RULES = {
     "diff_extend_poly": 0.23,  # Act.c
     "diff_area": 0.122,  # Act.d
     # One contact in its Activ; taps are Activ too, so Act.b spaces them
-    "tap_height": 0.30,  # Cnt.a and Cnt.c
+    "tap_height": 0.36,  # Cnt.a and Cnt.c, with half of Cnt.b and M1.b at the edge for mirrored rows
     "diff_space_tap": 0.25,  # Act.b, with pSD.d and pSD.d1
     # NWell
     "nwell_width": 0.62,  # NW.a
