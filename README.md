@@ -23,16 +23,18 @@ Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eight cel
 
 ### Flow time
 
-The times below come from `signoff run` at commit df71e8a, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it.
+The times below come from `signoff run` at commit 6655785, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it.
 
 | check | SKY130, 8 cores | SKY130, 2 cores | SG13G2, 8 cores | SG13G2, 2 cores |
 |---|---|---|---|---|
 | lock | 0 s | 0 s | 0 s | 0 s |
-| drc | 6 s | 13 s | 10 s | 22 s |
-| lvs | 2 s | 7 s | 1 s | 4 s |
-| pex | 2 s | 7 s | 1 s | 4 s |
+| drc | 6 s | 10 s | 13 s | 18 s |
+| lvs | 1 s | 5 s | 1 s | 4 s |
+| pex | 1 s | 5 s | 1 s | 4 s |
 | spec | 0 s | 0 s | 0 s | 0 s |
-| whole run | 6.7 s | 13.7 s | 10.7 s | 23.3 s |
+| whole run | 7.0 s | 11.4 s | 14.8 s | 19.5 s |
+
+A clean clone runs `.ci/run` in about 1.5 minutes on 8 cores, most of it spent installing the virtual environment.
 
 ## Cells
 
@@ -76,7 +78,7 @@ On SKY130 the project draws every device from the kit module's rules with klayou
 
 The link between pair 2 and pair 3 sits near VCC/2, where a single device has little gate drive. The link bench joins two 25 fF lines at 0.625 VCC and 0.375 VCC through that link and gives the time until the two lines differ by less than 1% of their mean. It measures a single-device link (the PMOS device of pair 2 in series with the NMOS device of pair 3) and the transmission-gate link of the link cells. `doc/link-bench.md` describes the bench, and `make link-bench` runs it.
 
-These times in ns come from `make link-bench` at commit df71e8a.
+These times in ns come from `make link-bench` at commit 6655785.
 
 | kit | link | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted |
 |---|---|---|---|---|---|
@@ -89,7 +91,7 @@ The transmission gate is five to six times faster than the single device on SKY1
 
 ## Coupling to the gate strips
 
-Each bit line's first-metal stubs lie next to a gate strip, so a word-line or equalize edge couples into the two lines unequally. `signoff extract` on both configurations at commit d840531 gives these coupling capacitances in fF for data 1, where BL is the high line.
+Each bit line's first-metal stubs lie next to a gate strip, so a word-line or equalize edge couples into the two lines unequally. `signoff extract` on both configurations at commit 6655785 gives these coupling capacitances in fF for data 1, where BL is the high line.
 
 | cell | kit | BL to WL or EQ | BL to WLB or EQB | BLB to WL or EQ | BLB to WLB or EQB |
 |---|---|---|---|---|---|
