@@ -34,7 +34,7 @@ The times below come from `signoff run` at commit 6655785, once with all 8 cores
 | spec | 0 s | 0 s | 0 s | 0 s |
 | whole run | 7.0 s | 11.4 s | 14.8 s | 19.5 s |
 
-A clean clone runs `.ci/run` in about 1.5 minutes on 8 cores, most of it spent installing the virtual environment.
+A clean clone of commit 4ca1cec ran `.ci/run` in 112 s on 8 cores and in 134 s held to 2 cores, most of it spent installing the virtual environment.
 
 ## Cells
 
