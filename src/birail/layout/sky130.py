@@ -79,9 +79,8 @@ class Sky130Drawer(Drawer):
         return pad, metal
 
     def implant(self, cell: db.Cell, kind: str, box: db.DBox) -> None:
-        layer = {"nmos": "nsdm", "pmos": "psdm", "ptap": "psdm", "ntap": "nsdm"}[kind]
         enclose = self.kit.rule("implant_enclose_diff")
-        self.box(cell, layer, box.enlarged(enclose, enclose))
+        self.implant_band(cell, kind, box, box.left - enclose, box.right + enclose)
 
     def implant_band(self, cell: db.Cell, kind: str, box: db.DBox, left: float, right: float) -> None:
         layer = {"nmos": "nsdm", "pmos": "psdm", "ptap": "psdm", "ntap": "nsdm"}[kind]
