@@ -98,26 +98,30 @@ def test_checker_reads_kit_units(kit_name):
     assert (device.width, device.length) == (0.84, 0.15)
 
 
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("kit_name", KITS)
-def test_checker_width_limits(kit_name):
+def test_checker_width_limits(kit_name, kind):
     kit = get_kit(kit_name)
-    least, length = kit.minimum_width["nmos"], size_text(kit_name, kit.minimum_length["nmos"])
-    print(f"\n{kit_name}: width from {least} to {LARGEST_WIDTH} um")
+    model = kit.device(kind)
+    least, length = kit.minimum_width[kind], size_text(kit_name, kit.minimum_length[kind])
+    print(f"\n{kit_name} {kind}: width from {least} to {LARGEST_WIDTH} um")
     for width in (least, LARGEST_WIDTH):
-        check_netlist(netlist(kit_name, size_text(kit_name, width), length), kit)
+        check_netlist(netlist(kit_name, size_text(kit_name, width), length, model), kit)
     for width in (round(least - 0.005, 3), LARGEST_WIDTH + 0.005):
-        expect_error(netlist(kit_name, size_text(kit_name, width), length), kit_name, "width", "outside")
+        expect_error(netlist(kit_name, size_text(kit_name, width), length, model), kit_name, "width", "outside")
 
 
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("kit_name", KITS)
-def test_checker_length_limits(kit_name):
+def test_checker_length_limits(kit_name, kind):
     kit = get_kit(kit_name)
-    least, width = kit.minimum_length["nmos"], size_text(kit_name, kit.minimum_width["nmos"])
-    print(f"\n{kit_name}: length from {least} to {LARGEST_LENGTH} um")
+    model = kit.device(kind)
+    least, width = kit.minimum_length[kind], size_text(kit_name, kit.minimum_width[kind])
+    print(f"\n{kit_name} {kind}: length from {least} to {LARGEST_LENGTH} um")
     for length in (least, LARGEST_LENGTH):
-        check_netlist(netlist(kit_name, width, size_text(kit_name, length)), kit)
+        check_netlist(netlist(kit_name, width, size_text(kit_name, length), model), kit)
     for length in (round(least - 0.005, 3), LARGEST_LENGTH + 0.005):
-        expect_error(netlist(kit_name, width, size_text(kit_name, length)), kit_name, "length", "outside")
+        expect_error(netlist(kit_name, width, size_text(kit_name, length), model), kit_name, "length", "outside")
 
 
 def test_checker_rejects_wrong_units():

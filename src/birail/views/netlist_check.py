@@ -31,7 +31,7 @@ class NetlistError(ValueError):
 
 @dataclass(frozen=True)
 class Device:
-    """One transistor of a netlist, with its sizes in um."""
+    """One transistor of a netlist, with its nets and its sizes in um."""
 
     subcircuit: str
     name: str
@@ -39,6 +39,14 @@ class Device:
     kind: str
     width: float
     length: float
+    drain: str = ""
+    gate: str = ""
+    source: str = ""
+    body: str = ""
+
+    @property
+    def channel(self) -> set[str]:
+        return {self.drain, self.source}
 
 
 def read_netlist(path: Path | str, kit: Kit) -> list[Device]:
@@ -133,7 +141,9 @@ def read_instance(text: str, kit: Kit, where: str, subcircuit: str, defined: set
     length = read_size(parameters, "l", kit, where, name)
     check_range(width, kit.minimum_width[kind], LARGEST_WIDTH, "width", kit, where, name)
     check_range(length, kit.minimum_length[kind], LARGEST_LENGTH, "length", kit, where, name)
-    return Device(subcircuit=subcircuit, name=name, model=model, kind=kind, width=width, length=length)
+    drain, gate, source, body = terminals
+    return Device(subcircuit=subcircuit, name=name, model=model, kind=kind, width=width, length=length,
+                  drain=drain, gate=gate, source=source, body=body)
 
 
 def read_size(parameters: dict[str, str], key: str, kit: Kit, where: str, name: str) -> float:
@@ -156,3 +166,54 @@ def check_range(value: float, least: float, greatest: float, what: str, kit: Kit
     if not least <= value <= greatest:
         raise NetlistError(f"{where}: {name} {what} {value:g} um is outside {least:g} to {greatest:g} um; "
                            f"kit {kit.name} netlists give sizes in {unit}")
+
+
+# Name the nets of the data rule
+GATE_NETS = {"cell_pair": {"nmos": "WL", "pmos": "WLB"}, "equalizer": {"nmos": "EQ", "pmos": "EQB"}}
+BODY_NETS = {"nmos": "VSS", "pmos": "VDD"}
+CELL_NAME = re.compile(r"(cell_pair)_(nmos|pmos|link)_data([01])|(equalizer)_(nmos|pmos)")
+
+
+def wiring_problems(cell_name: str, devices: list[Device]) -> list[str]:
+    """How the devices of a bit-line cell depart from the data rule, judged from the cell's name.
+
+    In a cell pair, the device on UP joins the high line and the device on
+    DN the low line, where data 1 makes BL the high line and data 0 BLB. A
+    link cell pair has one device of each kind on each link node. An
+    equalizer's one device lies across BL and BLB.
+    """
+    match = CELL_NAME.fullmatch(cell_name)
+    if match is None:
+        raise NetlistError(f"cell '{cell_name}' is neither a cell pair nor an equalizer")
+    problems = []
+
+    # Expect one device of each kind at each end
+    if match.group(1):
+        role, kind, data = match.group(1), match.group(2), int(match.group(3))
+        kinds = ["nmos", "pmos"] if kind == "link" else [kind]
+        high, low = ("BL", "BLB") if data == 1 else ("BLB", "BL")
+        expected = [(each, link, line) for each in kinds for link, line in (("UP", high), ("DN", low))]
+    else:
+        role, kind = match.group(4), match.group(5)
+        expected = [(kind, "BLB", "BL")]
+
+    # Match devices to what is expected
+    unmatched = list(devices)
+    for each, end, line in expected:
+        found = [device for device in unmatched if device.kind == each and end in device.channel]
+        if len(found) != 1:
+            problems.append(f"{len(found)} {each} devices on {end}, not 1")
+            continue
+        device = found[0]
+        unmatched.remove(device)
+        if device.channel != {end, line}:
+            other = (device.channel - {end}) or {end}
+            problems.append(f"{device.name} joins {end} to {', '.join(sorted(other))}, not to {line}")
+        if device.gate != GATE_NETS[role][each]:
+            problems.append(f"{device.name} has its gate on {device.gate}, not on {GATE_NETS[role][each]}")
+        if device.body != BODY_NETS[each]:
+            problems.append(f"{device.name} has its body on {device.body}, not on {BODY_NETS[each]}")
+    for device in unmatched:
+        problems.append(f"{device.name} ({device.kind}) joins {', '.join(sorted(device.channel))}, "
+                        "which the data rule does not place")
+    return problems

@@ -1,0 +1,110 @@
+"""Device size limits of both kits."""
+from __future__ import annotations
+
+import klayout.db as db
+import pytest
+
+from birail.kits import KitError, get_kit
+from birail.primitives.common import drawer_for
+from conftest import KITS
+
+# Least width and length in um of the core devices, from each kit's design rules
+LEAST = {
+    "sky130": {"width": 0.42, "length": 0.15},
+    "sg13g2": {"width": 0.15, "length": 0.13},
+}
+STEP = 0.005
+KINDS = ["nmos", "pmos"]
+
+
+def sizes_at(kit_name: str, what: str, value: float) -> tuple[float, float]:
+    """Width and length with one of them set to value and the other at its least."""
+    width, length = LEAST[kit_name]["width"], LEAST[kit_name]["length"]
+    return (value, length) if what == "width" else (width, value)
+
+
+def draw(kit_name: str, kind: str, width: float, length: float) -> tuple[db.Layout, db.Cell]:
+    """A layout holding one drawn transistor, and its cell."""
+    layout = db.Layout()
+    drawer = drawer_for(get_kit(kit_name), layout)
+    cell = layout.create_cell("device")
+    drawer.mos(cell, kind, width, length, 0.0, 0.0)
+    return layout, cell
+
+
+# Check the kit tables
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_kit_holds_the_rule_minimums(kit_name):
+    kit = get_kit(kit_name)
+    print(f"\n{kit_name}: least widths {kit.minimum_width}, least lengths {kit.minimum_length}")
+    for kind in KINDS:
+        assert kit.minimum_width[kind] == LEAST[kit_name]["width"]
+        assert kit.minimum_length[kind] == LEAST[kit_name]["length"]
+
+
+# Step across each limit
+
+@pytest.mark.parametrize("what", ["width", "length"])
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_size_check_at_its_limit(kit_name, kind, what):
+    kit = get_kit(kit_name)
+    least = LEAST[kit_name][what]
+    past = round(least - STEP, 3)
+    print(f"\n{kit_name} {kind}: {what} {past} um is refused and {least} um taken")
+
+    # Pass just inside
+    kit.check_size(kind, *sizes_at(kit_name, what, least))
+
+    # Fail just past
+    with pytest.raises(KitError) as caught:
+        kit.check_size(kind, *sizes_at(kit_name, what, past))
+    print(f"  {caught.value}")
+    assert f"{kind} {what} {past} um is under the kit minimum {least} um" in str(caught.value)
+
+
+@pytest.mark.parametrize("what", ["width", "length"])
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_schematic_device_at_its_limit(kit_name, kind, what):
+    kit = get_kit(kit_name)
+    least = LEAST[kit_name][what]
+    past = round(least - STEP, 3)
+    print(f"\n{kit_name} {kind}: schematic device of {what} {past} um is refused and {least} um made")
+    assert kit.mos(kind, *sizes_at(kit_name, what, least)) is not None
+    with pytest.raises(KitError, match=f"{what} {past} um"):
+        kit.mos(kind, *sizes_at(kit_name, what, past))
+
+
+@pytest.mark.parametrize("what", ["width", "length"])
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_drawn_device_at_its_limit(kit_name, kind, what):
+    least = LEAST[kit_name][what]
+    past = round(least - STEP, 3)
+    print(f"\n{kit_name} {kind}: drawn device of {what} {past} um is refused and {least} um drawn")
+    _, cell = draw(kit_name, kind, *sizes_at(kit_name, what, least))
+    assert not cell.bbox().empty()
+    with pytest.raises(KitError, match=f"{what} {past} um"):
+        draw(kit_name, kind, *sizes_at(kit_name, what, past))
+
+
+# Refuse a broken PCell
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_broken_pcell_refused(kind):
+    # Use 0.255 um, which the PCell draws without contacts; 0.26 um is a whole step of 10 nm
+    kit = get_kit("sg13g2")
+    length = LEAST["sg13g2"]["length"]
+    print(f"\nsg13g2 {kind}: width 0.255 um is refused as a broken PCell and 0.26 um drawn whole")
+    with pytest.raises(KitError) as caught:
+        draw("sg13g2", kind, 0.255, length)
+    print(f"  {caught.value}")
+    assert "broken device" in str(caught.value)
+
+    # Count the contacts of the whole device
+    layout, cell = draw("sg13g2", kind, 0.26, length)
+    contacts = cell.shapes(layout.layer(*kit.layer("cont"))).size()
+    print(f"  0.26 um: {contacts} contacts")
+    assert contacts >= 2
