@@ -19,7 +19,7 @@ cells: setup
 	for kit in $(KITS); do $(RUN) -m birail.build --kit $$kit --out build/$$kit || exit 1; done
 
 pytest: cells
-	$(RUN) -m pytest -q tests
+	$(RUN) -m pytest -v tests
 
 signoff: cells
 	status=0; \
