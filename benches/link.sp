@@ -12,8 +12,8 @@ vpair2 pair2 0 {0.625*vdd}
 vpair3 pair3 0 {0.375*vdd}
 
 * Join single devices
-* Ports are BL BLB UP DN WL WLB VSS VDD. Pair 2 gives its low line BLB through
-* its B device, and pair 3 its high line BL through its A device.
+* Pair 2 reaches the link from its low line BLB through device B, and pair 3
+* from its high line BL through device A.
 xsingle2 pair2 single2 pair2 single_link wl wlb 0 supply cell_pair_pmos_data1
 xsingle3 single3 pair3 single_link pair3 wl wlb 0 supply cell_pair_nmos_data1
 csingle2 single2 0 25f

@@ -40,22 +40,22 @@ def draw_bit_line_cell(drawer: Drawer, name: str, role: str, gates: dict[str, st
     cell = drawer.layout.create_cell(name)
     columns = max((plan_columns(drawer, kind, width, length) for kind in ("nmos", "pmos")), key=lambda c: c.right)
 
-    # Bottom tap
+    # Draw the bottom tap
     bottom_tap, bottom_rail = tap_rail(drawer, cell, columns, "ptap", 0.0)
     drawer.pin(cell, 1, "VSS", bottom_rail)
 
-    # NMOS slot above the substrate tap
+    # Seat the NMOS slot above the substrate tap
     trial_n = trial_row(drawer, columns, "nmos", width, length, role, data)
     gate_n = snap(max(bottom_tap.top + rule("diff_space_tap") - trial_n.diffusion_bottom,
                       bottom_rail.top + rule("metal1_space") - trial_n.metal_bottom))
 
-    # PMOS slot clear of the NMOS slot's strip and diffusion
+    # Lift the PMOS slot clear of the NMOS slot
     trial_p = trial_row(drawer, columns, "pmos", width, length, role, data)
     gate_p = snap(max(gate_n + trial_n.strip.top + rule("metal1_space") - trial_p.metal_bottom,
                       gate_n + trial_n.diffusion_top + rule("nwell_space_ndiff") + rule("nwell_enclose_pdiff")
                       - trial_p.diffusion_bottom))
 
-    # Devices or bare gate strips
+    # Draw devices or bare gate strips
     drawn: dict[str, Row] = {}
     for kind, gate_y, trial in (("nmos", gate_n, trial_n), ("pmos", gate_p, trial_p)):
         if kind in populated:
@@ -68,7 +68,7 @@ def draw_bit_line_cell(drawer: Drawer, name: str, role: str, gates: dict[str, st
             strip = drawer.metal(cell, 1, trial.strip.moved(0.0, gate_y))
         drawer.pin(cell, 1, gates[kind], strip)
 
-    # Top tap
+    # Draw the top tap
     rail_bottom, _ = rail_offset(drawer, columns)
     top_bottom = max(gate_p + trial_p.strip.top + rule("metal1_space") - rail_bottom,
                      gate_p + trial_p.diffusion_top + rule("diff_space_tap"),
@@ -76,7 +76,7 @@ def draw_bit_line_cell(drawer: Drawer, name: str, role: str, gates: dict[str, st
     top_tap, top_rail = tap_rail(drawer, cell, columns, "ntap", snap(top_bottom))
     drawer.pin(cell, 1, "VDD", top_rail)
 
-    # Well over the PMOS slot and the well tap
+    # Cover the PMOS slot and well tap with n-well
     enclose = rule("nwell_enclose_pdiff")
     enclose_tap = rule("nwell_enclose_ntap")
     well = db.DBox(min(0.0, min(box.left for box in trial_p.diffusion) - enclose, top_tap.left - enclose_tap),
@@ -86,14 +86,14 @@ def draw_bit_line_cell(drawer: Drawer, name: str, role: str, gates: dict[str, st
                    top_tap.top + enclose_tap)
     drawer.well(cell, well)
 
-    # Bit lines over the whole height
+    # Run the bit lines full height
     top = top_tap.top
     half = columns.line_width / 2
     for net, x in (("BL", columns.bit_line), ("BLB", columns.bit_line_bar)):
         line = drawer.metal(cell, 2, db.DBox(x - half, 0.0, x + half, top))
         drawer.pin(cell, 2, net, line)
 
-    # Links to the pairs either side, at the NMOS slot's lower landing
+    # Leave the links at the NMOS slot's lower landing
     if role == "pair":
         link_y = gate_n + trial_n.lower
         wire = rule("metal2_width") / 2

@@ -44,17 +44,17 @@ def plan_columns(drawer: Drawer, kind: str, width: float, length: float) -> Colu
     trial_drawer = type(drawer)(drawer.kit, db.Layout())
     trial = trial_drawer.mos(trial_drawer.layout.create_cell("trial"), kind, width, length, 0.0, 0.0)
 
-    # Bit-line width holds a via with its metal2 side enclosure
+    # Fit a via across the bit line
     via = rule("via1_size")
     line_width = max(rule("metal2_width"), via + 2 * rule("metal2_enclose_via1"))
     metal1_pad = via / 2 + rule("metal1_enclose_via1_end")
     landing = trial.drain.width() / 2
 
-    # Device A close to the left edge, leaving half a poly space
+    # Place device A half a poly space in
     left_reach = -trial.gate.left
     device_a = drawer.kit.snap(left_reach + rule("poly_space") / 2)
 
-    # Bit lines clear of device A in metal1 and metal2
+    # Clear device A in both metals
     reach = max(landing + rule("metal1_space") + metal1_pad,
                 via / 2 + rule("metal2_enclose_via1") + rule("metal2_space") + line_width / 2)
     bit_line = drawer.kit.snap(device_a + reach)
@@ -68,15 +68,13 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
              gate_y: float, role: str, data: int | None = None) -> Row:
     """Draw one row of devices, their stubs to the bit lines and the gate strip.
 
-    role "pair" draws devices A and B of a cell pair, with A joining the
-    pair's high line to the link above and B its low line to the link
-    below. role "equalizer" draws device A alone, across the two lines.
+    An equalizer row holds device A alone, across the two lines.
     """
     rule = drawer.kit.rule
     via_half = rule("via1_size") / 2
     metal1_pad = via_half + rule("metal1_enclose_via1_end")
 
-    # Devices
+    # Draw the devices
     device_a = drawer.mos(cell, kind, width, length, columns.device_a, gate_y)
     devices = [device_a]
     if role == "pair":
@@ -84,7 +82,7 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
     lower_y = device_a.source.center().y
     upper_y = device_a.drain.center().y
 
-    # Stubs under both bit lines, so that the data is drawn in via1 alone
+    # Run each stub under both bit lines, so that data 1 and data 0 differ in via1 alone.
     stub_half = max(device_a.drain.height() / 2, via_half + rule("metal1_enclose_via1"))
     upper_stub = db.DBox(device_a.drain.left, upper_y - stub_half,
                          columns.bit_line_bar + metal1_pad, upper_y + stub_half)
@@ -100,7 +98,7 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
         drawer.via1_pads(cell, x, upper_y)
         drawer.via1_pads(cell, x, lower_y)
 
-    # Data vias
+    # Cut the data vias
     if role == "pair":
         high, low = (columns.bit_line, columns.bit_line_bar) if data == 1 else (columns.bit_line_bar, columns.bit_line)
         drawer.via1_cut(cell, high, upper_y)
@@ -109,12 +107,12 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
         drawer.via1_cut(cell, columns.bit_line, upper_y)
         drawer.via1_cut(cell, columns.bit_line_bar, lower_y)
 
-    # Link vias
+    # Cut the link vias
     if role == "pair":
         drawer.via1(cell, columns.device_a, lower_y)
         drawer.via1(cell, columns.device_b, upper_y)
 
-    # Gate poly to a contact above the row
+    # Take the gate poly up to its contact
     poly_width = rule("poly_width")
     last_gate = devices[-1].gate
     drawer.poly(cell, db.DBox(device_a.gate.right - poly_width, device_a.gate.bottom,

@@ -40,19 +40,19 @@ class Sky130Drawer(Drawer):
         rule = self.kit.rule
         self.kit.check_size(kind, width, length)
 
-        # Diffusion long enough for one contact row each side
+        # Stretch the diffusion for a contact row each side
         reach = max(rule("diff_extend_poly"),
                     rule("licon_space_gate") + rule("licon_size") + rule("diff_enclose_licon_end"))
         diffusion = self.box(cell, "diff", db.DBox(x - width / 2, y - length / 2 - reach,
                                                    x + width / 2, y + length / 2 + reach))
         self.implant(cell, kind, diffusion)
 
-        # Gate
+        # Draw the gate
         overhang = rule("poly_extend_diff")
         gate = self.poly(cell, db.DBox(x - width / 2 - overhang, y - length / 2,
                                        x + width / 2 + overhang, y + length / 2))
 
-        # Source and drain contacts
+        # Land source and drain
         offset = length / 2 + rule("licon_space_gate") + rule("licon_size") / 2
         span = width - 2 * rule("diff_enclose_licon")
         source = self.landing(cell, x, y - offset, span)
