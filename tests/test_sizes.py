@@ -8,7 +8,7 @@ from birail.kits import KitError, get_kit
 from birail.primitives.common import drawer_for
 from conftest import KITS
 
-# Least width and length in um of the core devices, from each kit's design rules
+# Least width and length in um of each kit's core devices
 LEAST = {
     "sky130": {"width": 0.42, "length": 0.15},
     "sg13g2": {"width": 0.15, "length": 0.13},
@@ -45,49 +45,39 @@ def test_kit_holds_the_rule_minimums(kit_name):
 
 # Step across each limit
 
+def drawn_area(kit_name: str, kind: str, width: float, length: float) -> float:
+    _, cell = draw(kit_name, kind, width, length)
+    return cell.dbbox().area()
+
+
+ENTRIES = {
+    "size check": lambda kit_name, kind, width, length: get_kit(kit_name).check_size(kind, width, length),
+    "schematic device": lambda kit_name, kind, width, length: get_kit(kit_name).mos(kind, width, length),
+    "drawn device": drawn_area,
+}
+
+
+@pytest.mark.parametrize("entry", list(ENTRIES))
 @pytest.mark.parametrize("what", ["width", "length"])
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("kit_name", KITS)
-def test_size_check_at_its_limit(kit_name, kind, what):
-    kit = get_kit(kit_name)
+def test_size_at_its_limit(kit_name, kind, what, entry):
     least = LEAST[kit_name][what]
     past = round(least - STEP, 3)
-    print(f"\n{kit_name} {kind}: {what} {past} um is refused and {least} um taken")
+    make = ENTRIES[entry]
+    print(f"\n{kit_name} {kind} {entry}: {what} {past} um is refused and {least} um taken")
 
     # Pass just inside
-    kit.check_size(kind, *sizes_at(kit_name, what, least))
+    made = make(kit_name, kind, *sizes_at(kit_name, what, least))
+    if entry == "drawn device":
+        print(f"  {least} um: {made:.3f} um2 drawn")
+        assert made > 0
 
     # Fail just past
     with pytest.raises(KitError) as caught:
-        kit.check_size(kind, *sizes_at(kit_name, what, past))
+        make(kit_name, kind, *sizes_at(kit_name, what, past))
     print(f"  {caught.value}")
     assert f"{kind} {what} {past} um is under the kit minimum {least} um" in str(caught.value)
-
-
-@pytest.mark.parametrize("what", ["width", "length"])
-@pytest.mark.parametrize("kind", KINDS)
-@pytest.mark.parametrize("kit_name", KITS)
-def test_schematic_device_at_its_limit(kit_name, kind, what):
-    kit = get_kit(kit_name)
-    least = LEAST[kit_name][what]
-    past = round(least - STEP, 3)
-    print(f"\n{kit_name} {kind}: schematic device of {what} {past} um is refused and {least} um made")
-    assert kit.mos(kind, *sizes_at(kit_name, what, least)) is not None
-    with pytest.raises(KitError, match=f"{what} {past} um"):
-        kit.mos(kind, *sizes_at(kit_name, what, past))
-
-
-@pytest.mark.parametrize("what", ["width", "length"])
-@pytest.mark.parametrize("kind", KINDS)
-@pytest.mark.parametrize("kit_name", KITS)
-def test_drawn_device_at_its_limit(kit_name, kind, what):
-    least = LEAST[kit_name][what]
-    past = round(least - STEP, 3)
-    print(f"\n{kit_name} {kind}: drawn device of {what} {past} um is refused and {least} um drawn")
-    _, cell = draw(kit_name, kind, *sizes_at(kit_name, what, least))
-    assert not cell.bbox().empty()
-    with pytest.raises(KitError, match=f"{what} {past} um"):
-        draw(kit_name, kind, *sizes_at(kit_name, what, past))
 
 
 # Refuse a broken PCell
