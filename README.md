@@ -19,22 +19,35 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command
 
 The project's sign-off is the `signoff` command of this machine, run on `signoff/crrom_sky130.toml` and `signoff/crrom_sg13g2.toml`. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. Anything that is not built or not met yet stands in `signoff/pending`, which CI prints.
 
-Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eight cells, and the open items are the specification's rows of the blocks that are not built yet, as listed in `signoff/pending`.
+Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eight cells, every planted fault below is caught, and the open items are the specification's rows of the blocks that are not built yet, as listed in `signoff/pending`.
+
+### Planted faults
+
+signoff's faults check applies each patch of `tests/faults/` to a copy of the project and runs the named test there. The test must pass on a clean copy and fail on the patched one.
+
+| fault | what the patch does | test that must fail | kits |
+|---|---|---|---|
+| `loosened_size_limit` | lets widths and lengths 0.1 um under the kit minimums through the size check | `tests/test_sizes.py` | both |
+| `swapped_data_rule` | makes BLB the high line of data 1 in both the schematic and the layout generator, so that LVS still passes | `tests/test_wiring.py` | both |
+| `no_pcell_guard` | takes whatever the transistor PCell draws, also a device without contacts | `tests/test_sizes.py` | SG13G2 |
 
 ### Flow time
 
-The times below come from `signoff run` at commit 6655785, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it.
+The specification gives a whole CI run 60 minutes. A CI machine may have only 2 cores, so the design plans for `make test` to stay under 100 core-minutes, which leaves the rest of the 120 for the install and for a slower machine. `.ci/run` prints its elapsed time as its last line, and `make test` prints the name and result of each test.
+
+The times below come from `signoff run` at commit f3d4f73, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it, and the whole run is the wall time of the command.
 
 | check | SKY130, 8 cores | SKY130, 2 cores | SG13G2, 8 cores | SG13G2, 2 cores |
 |---|---|---|---|---|
 | lock | 0 s | 0 s | 0 s | 0 s |
-| drc | 6 s | 10 s | 13 s | 18 s |
-| lvs | 1 s | 5 s | 1 s | 4 s |
-| pex | 1 s | 5 s | 1 s | 4 s |
+| drc | 4 s | 4 s | 8 s | 10 s |
+| lvs | 1 s | 3 s | 1 s | 3 s |
+| pex | 1 s | 3 s | 1 s | 3 s |
 | spec | 0 s | 0 s | 0 s | 0 s |
-| whole run | 7.0 s | 11.4 s | 14.8 s | 19.5 s |
+| faults | 11 s | 10 s | 13 s | 19 s |
+| whole run | 15.7 s | 15.8 s | 21.6 s | 30.4 s |
 
-A clean clone of commit 4ca1cec ran `.ci/run` in 112 s on 8 cores and in 134 s held to 2 cores, most of it spent installing the virtual environment.
+A clean clone of commit 90efad5 ran `.ci/run` in 93 s on 8 cores and in 105 s held to 2 cores, most of it spent installing the virtual environment.
 
 ## Cells
 
@@ -48,7 +61,7 @@ Every cell comes from a parameterised generator in `src/birail/primitives/`. One
 | `equalizer_nmos` | one NMOS switch across the pair, on EQ |
 | `equalizer_pmos` | one PMOS switch across the pair, on EQB |
 
-In a cell pair, device A joins the pair's high line to the link node above (UP) and device B joins the low line to the link node below (DN). For data 1 the high line is BL, and for data 0 it is BLB. The two data versions differ only in via1.
+In a cell pair, device A joins the pair's high line to the link node above (UP) and device B joins the low line to the link node below (DN). For data 1 the high line is BL, and for data 0 it is BLB. The two data versions differ only in via1. `tests/test_wiring.py` holds every built netlist to this rule, and `tests/test_data_layer.py` holds the two layouts of each pair to a difference in via1 alone.
 
 | device | SKY130 W/L (um) | SG13G2 W/L (um) |
 |---|---|---|
@@ -78,7 +91,7 @@ On SKY130 the project draws every device from the kit module's rules with klayou
 
 The link between pair 2 and pair 3 sits near VCC/2, where a single device has little gate drive. The link bench joins two 25 fF lines at 0.625 VCC and 0.375 VCC through that link and gives the time until the two lines differ by less than 1% of their mean. It measures a single-device link (the PMOS device of pair 2 in series with the NMOS device of pair 3) and the transmission-gate link of the link cells. `doc/link-bench.md` describes the bench, and `make link-bench` runs it.
 
-These times in ns come from `make link-bench` at commit 6655785.
+These times in ns come from `make link-bench` at commit f3d4f73.
 
 | kit | link | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted |
 |---|---|---|---|---|---|
@@ -119,4 +132,5 @@ Against a line of 25 fF, a full-swing edge on 0.2 fF moves a line by about 14 mV
 | `benches/` | ngspice decks |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests |
+| `tests/faults/` | the planted faults, as patches |
 | `doc/` | the design review table and the bench pages |

@@ -1,6 +1,6 @@
 # Link bench
 
-The link bench tells you how long the link between pair 2 and pair 3 takes to share charge. It tests finding L3 of the Design review of the charge-recycling ROM read path, which says that a single device near VCC/2 hardly conducts at ss_cold. The link cells that answer it are described in Charge-recycling ROM read path, section "Array".
+In a group of four pairs, the link between pair 2 and pair 3 joins two lines that sit near VCC/2, where a single NMOS or PMOS device has little gate drive. The link cells therefore make each of that link's two devices a transmission gate (Charge-recycling ROM read path, section "Array"). The link bench tells you how long that link takes to share charge, set against a link of single devices.
 
 ## What the bench does
 
@@ -25,7 +25,7 @@ You run a single case with the command below.
 signoff sim signoff/crrom_sky130.toml link --corner ss_cold --schematic -j 1 --out build/link/runs/mine
 ```
 
-On 22 December 2026 one extracted run at ss_cold took 10 s on SKY130 and 19 s on SG13G2, and `make link-bench` took about 2 minutes.
+At commit f3d4f73, one extracted run at ss_cold took 7.5 s on SKY130 and 13.8 s on SG13G2, and `make link-bench` took 87 s for all eight runs.
 
 `tests/test_settle.py` runs the bench's own measure on ideal resistors. It checks the time against (R C / 2) ln 50, with the lines in both orders, and checks that a split left just outside the 1% band gives no figure.
 
