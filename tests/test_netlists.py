@@ -98,30 +98,25 @@ def test_checker_reads_kit_units(kit_name):
     assert (device.width, device.length) == (0.84, 0.15)
 
 
+@pytest.mark.parametrize("what", ["width", "length"])
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("kit_name", KITS)
-def test_checker_width_limits(kit_name, kind):
+def test_checker_size_limits(kit_name, kind, what):
     kit = get_kit(kit_name)
-    model = kit.device(kind)
-    least, length = kit.minimum_width[kind], size_text(kit_name, kit.minimum_length[kind])
-    print(f"\n{kit_name} {kind}: width from {least} to {LARGEST_WIDTH} um")
-    for width in (least, LARGEST_WIDTH):
-        check_netlist(netlist(kit_name, size_text(kit_name, width), length, model), kit)
-    for width in (round(least - 0.005, 3), LARGEST_WIDTH + 0.005):
-        expect_error(netlist(kit_name, size_text(kit_name, width), length, model), kit_name, "width", "outside")
+    least = {"width": kit.minimum_width, "length": kit.minimum_length}[what][kind]
+    greatest = {"width": LARGEST_WIDTH, "length": LARGEST_LENGTH}[what]
+    print(f"\n{kit_name} {kind}: {what} from {least} to {greatest} um")
 
+    def text(value: float) -> str:
+        sizes = {"width": kit.minimum_width[kind], "length": kit.minimum_length[kind], what: value}
+        return netlist(kit_name, size_text(kit_name, sizes["width"]), size_text(kit_name, sizes["length"]),
+                       kit.device(kind))
 
-@pytest.mark.parametrize("kind", ["nmos", "pmos"])
-@pytest.mark.parametrize("kit_name", KITS)
-def test_checker_length_limits(kit_name, kind):
-    kit = get_kit(kit_name)
-    model = kit.device(kind)
-    least, width = kit.minimum_length[kind], size_text(kit_name, kit.minimum_width[kind])
-    print(f"\n{kit_name} {kind}: length from {least} to {LARGEST_LENGTH} um")
-    for length in (least, LARGEST_LENGTH):
-        check_netlist(netlist(kit_name, width, size_text(kit_name, length), model), kit)
-    for length in (round(least - 0.005, 3), LARGEST_LENGTH + 0.005):
-        expect_error(netlist(kit_name, width, size_text(kit_name, length), model), kit_name, "length", "outside")
+    # Pass at both ends and fail one step past each
+    for value in (least, greatest):
+        check_netlist(text(value), kit)
+    for value in (round(least - 0.005, 3), greatest + 0.005):
+        expect_error(text(value), kit_name, what, "outside")
 
 
 def test_checker_rejects_wrong_units():
