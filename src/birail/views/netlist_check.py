@@ -39,10 +39,10 @@ class Device:
     kind: str
     width: float
     length: float
-    drain: str = ""
-    gate: str = ""
-    source: str = ""
-    body: str = ""
+    drain: str
+    gate: str
+    source: str
+    body: str
 
     @property
     def channel(self) -> set[str]:
