@@ -59,9 +59,8 @@ def test_altered_cell_pair_fails(built, kit_name):
     rest = devices[1:]
 
     # Move the high line's device to the low line
-    line = first.drain if first.drain in ("BL", "BLB") else first.source
-    other = "BLB" if line == "BL" else "BL"
-    moved = replace(first, drain=first.drain.replace(line, other), source=first.source.replace(line, other))
+    swap = {"BL": "BLB", "BLB": "BL"}
+    moved = replace(first, drain=swap.get(first.drain, first.drain), source=swap.get(first.source, first.source))
     expect_problem("cell_pair_link_data1", [moved, *rest], "not to")
 
     # Swap gate and body nets
@@ -71,7 +70,7 @@ def test_altered_cell_pair_fails(built, kit_name):
                    "body")
 
     # Drop a device and add one
-    expect_problem("cell_pair_link_data1", rest, "0 ")
+    expect_problem("cell_pair_link_data1", rest, f"0 {first.kind} devices")
     expect_problem("cell_pair_link_data1", [*devices, replace(first, name="xextra", drain="UP", source="DN")],
                    "xextra")
 
