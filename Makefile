@@ -4,7 +4,7 @@ KITS := sky130 sg13g2
 PYTHON := .venv/bin/python
 RUN := PYTHONPATH=src PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON)
 
-.PHONY: all setup cells test pytest signoff link-bench clean
+.PHONY: all setup cells extracted test pytest signoff link-bench clean
 
 all: cells
 
@@ -18,7 +18,13 @@ setup: .venv/ready
 cells: setup
 	for kit in $(KITS); do $(RUN) -m birail.build --kit $$kit --out build/$$kit || exit 1; done
 
-pytest: cells
+extracted: cells
+	for kit in $(KITS); do \
+	  signoff extract signoff/crrom_$$kit.toml -j 1 --to build/$$kit/extracted --out build/extract/$$kit \
+	    > build/extract_$$kit.txt 2>&1 || { cat build/extract_$$kit.txt; exit 1; }; \
+	done
+
+pytest: extracted
 	$(RUN) -m pytest -v tests
 
 signoff: cells

@@ -29,11 +29,13 @@ class Kit:
     vcc: Supply
     spice_unit: str
     models: str
+    model_section: str
     layers: dict[str, tuple[int, int]]
     rules: dict[str, float]
     minimum_width: dict[str, float] = field(default_factory=dict)
     minimum_length: dict[str, float] = field(default_factory=dict)
     grid: float = 0.005
+    osdi: str = ""
     hdl21_mos: Callable[[str, Any, Any], Any] | None = None
 
     def layer(self, name: str) -> tuple[int, int]:
@@ -85,6 +87,25 @@ class Kit:
             raise KitError(f"{kind} width {width} um is under the kit minimum {self.minimum_width[kind]} um")
         if length < self.minimum_length[kind]:
             raise KitError(f"{kind} length {length} um is under the kit minimum {self.minimum_length[kind]} um")
+
+    def model_lines(self, process: str) -> list[str]:
+        """The deck lines that load the kit's transistor models at a process corner."""
+        if process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise KitError(f"process corner '{process}' is none of tt, ss, ff, sf and fs")
+        library = self.pdk_root / self.models
+        if not library.is_file():
+            raise KitError(f"kit {self.name} has no model library at {library}")
+        return [f".lib {library} {self.model_section.format(process=process)}"]
+
+    def spice_init(self) -> list[str]:
+        """The .spiceinit lines that load the kit's compiled models, if it has any."""
+        if not self.osdi:
+            return []
+        folder = self.pdk_root / self.osdi
+        files = sorted(folder.glob("*.osdi"))
+        if not files:
+            raise KitError(f"kit {self.name} has no compiled models in {folder}")
+        return [f"osdi '{path}'" for path in files]
 
     @property
     def pdk_root(self) -> Path:

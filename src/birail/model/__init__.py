@@ -1,0 +1,1 @@
+"""Ladder model of the charge-recycling group."""
