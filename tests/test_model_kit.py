@@ -76,9 +76,10 @@ def test_middle_link_against_link_bench(tmp_path):
     assert hand_ns == pytest.approx(bench_ns, rel=0.3)
 
 
-def test_middle_link_completeness_against_transient(tmp_path):
-    print("\nf of the middle link of SG13G2 at ss_cold, 12 ns of word line, against a transient")
-    result = links.solve("sg13g2", "ss_cold", 4, 12, tmp_path / "model")
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_middle_link_completeness_against_transient(kit_name, tmp_path):
+    print(f"\nf of the middle link of {kit_name} at ss_cold, 12 ns of word line, against a transient")
+    result = links.solve(kit_name, "ss_cold", 4, 12, tmp_path / "model")
     group = result.group
     levels, lines = group.levels(), group.lines
     corner = result.corner
@@ -86,8 +87,8 @@ def test_middle_link_completeness_against_transient(tmp_path):
     # Share the two lines through the same cells for 12 ns
     upper, lower = levels[1], levels[2]
     deck = "\n".join([
-        "Middle link transient", *header("sg13g2", corner),
-        *(f".include {path}" for path in links.netlist_files("sg13g2", 4, "extracted")),
+        "Middle link transient", *header(kit_name, corner),
+        *(f".include {path}" for path in links.netlist_files(kit_name, 4, "extracted")),
         f"vvdd vdd 0 {corner.vdd}", f"vwl wl 0 pwl(0 0 20p {corner.vdd})", f"vwlb wlb 0 pwl(0 {corner.vdd} 20p 0)",
         f"vpair2 pair2 0 {upper}", f"vpair3 pair3 0 {lower}",
         "xabove pair2 high pair2 node wl wlb 0 vdd cell_pair_link_data1",
@@ -97,7 +98,7 @@ def test_middle_link_completeness_against_transient(tmp_path):
         ".tran 5p 12.04001n 0 10p",
         ".control", "run", "let across = v(high) - v(low)", "meas tran final find across at=12.02n",
         ".endc", ".end", ""])
-    log = ngspice(tmp_path / "transient", "sg13g2", deck)
+    log = ngspice(tmp_path / "transient", kit_name, deck)
     simulated = 1 - figure(log, "final") / (upper - lower)
 
     # Compare with the model's f
