@@ -180,11 +180,14 @@ Budgets
        run at least 32 cycles and take the ladder figure on the last equalize.
        A wake-up bench starts from ground and measures W (section "Wake-up and
        hold time").
-     - Planned. The wake-up bench runs at tt, and a read bench started 20% off
-       the preset must still meet the ladder rows. The model comes in build
-       step 2 and the read benches in build step 5. They stay open as
-       ``plan:model:ladder``, ``plan:bench:wake_up`` and
-       ``crrom_*:spec:ladder_*``.
+     - Partly covered. The model's part runs in CI: ``tests/test_model.py``
+       finds the slowest mode of 0.854 for N = 4 against its hand value and
+       counts W from ground both by iteration and from that mode, which agree
+       within one read and lie between 15 and 35 reads. The levels that the
+       read benches will preset come from ``python -m birail.model``. The
+       wake-up bench at tt, and a read bench started 20% off the preset that
+       must still meet the ladder rows, are planned for build step 5 and stay
+       open as ``plan:bench:wake_up`` and ``crrom_*:spec:ladder_*``.
    * - B2, timer energy of minimum inverter chains
      - About 10 ns of delay from minimum inverters costs about 3 pJ on SKY130
        and 1.5 pJ on SG13G2. That alone exceeds the specification's read
@@ -290,9 +293,11 @@ two reports were checked, so the class is still open to a later review.
      - The datasheet gives the hold time and W, and the behavioural model
        returns X for W reads after such a stop (section "Wake-up and hold
        time").
-     - Planned. The wake-up bench and a leakage-decay run at ff_hot come with
-       build steps 2 and 6 and stay open as ``plan:bench:wake_up``. The
-       behavioural model comes in build step 7 as ``plan:view:verilog``.
+     - Partly covered. The model gives W for any group, and for each kit at
+       a corner with ``--kit``, and ``tests/test_model.py`` checks the count
+       in CI. The wake-up bench and a leakage-decay run at ff_hot come with
+       build step 6 and stay open as ``plan:bench:wake_up``. The behavioural
+       model comes in build step 7 as ``plan:view:verilog``.
    * - L2, gaps that collapse at opposite corners
      - A delay that tracks one device type can leave a gap positive at
        ss_cold and negative at ff_hot.
@@ -360,9 +365,13 @@ on both kits. Cases S1 to S3 come from a second reading of the design.
        "Incomplete sharing"). With 8 ns of word line the probe's least
        differential was 281 mV on SKY130 against a floor of 194 mV, and
        207 mV on SG13G2 against 130 mV.
-     - Planned. The model gives f for each link in build step 2, and the read
-       benches' ladder rows compare it with simulation in build step 5. They
-       stay open as ``plan:model:ladder`` and ``crrom_*:spec:ladder_*``.
+     - Partly covered. The model gives f for each link from the kit's models,
+       and ``tests/test_model_kit.py`` compares f of the middle link at
+       ss_cold with a transient of the same cells on both kits in CI. With
+       12 ns of word line it gives 0.793 on SKY130 and 0.717 on SG13G2, above
+       the design's estimate of 0.55. The read benches' ladder rows compare the
+       levels with simulation in build step 5 and stay open as
+       ``crrom_*:spec:ladder_*``.
    * - R3, single equalizer of pair 2 at ss_cold
      - After 5 ns of equalize at ss_cold on SKY130, 121 to 195 mV stayed
        across pair 2 under all-ones content. Under checkerboard content about
@@ -382,9 +391,12 @@ on both kits. Cases S1 to S3 come from a second reading of the design.
        for all.
      - high
      - The model takes a line capacitance for every pair (section "Array").
-     - Planned. The model's test with unequal lines comes in build step 2 and
-       the ladder rows in build step 5. They stay open as
-       ``plan:model:ladder`` and ``crrom_*:spec:ladder_*``.
+     - Partly covered. ``tests/test_model.py`` checks in CI that a pair
+       with heavier lines splits less, against the iterated read map. With
+       ``--kit`` the model takes each pair's line from 16 extracted rows, and
+       at tt on SKY130 at commit 7b63421 it gives splits of 544, 371, 370 and
+       515 mV for pairs 1 to 4, without the probe's 20 fF of wire. The ladder rows come in
+       build step 5 and stay open as ``crrom_*:spec:ladder_*``.
    * - R5, pairs beside the middle link sensed first
      - Pair 3 was sensed in step A, before its slow link had passed its
        charge.

@@ -2,7 +2,7 @@
 
 birail-rom-primitives is a Python library of layout primitives for a charge-recycling ROM (CR-ROM) read path, drawn for SKY130 and for IHP SG13G2 from one source. A CR-ROM reads each bit as the sign of a small differential on a pair of bit lines, and stacks several pairs between the supply and ground so that the charge taken from the supply is used once by every pair on its way down (A Low Power Charge-Recycling ROM Architecture, section 2.1). The library is meant for coefficient ROMs in ultra-low-power sensor chips.
 
-So far the library holds the cells that the array is tiled from. The sense amplifiers, multiplexers, timer and the 16-row group are still to come, as `signoff/pending` lists.
+So far the library holds the cells that the array is tiled from and the ladder model of the group. The sense amplifiers, multiplexers, timer and the 16-row group are still to come, as `signoff/pending` lists.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command
 | `make` | builds the layout (GDS) and the schematic (SPICE) of every signed-off cell on both kits into `build/sky130/` and `build/sg13g2/` |
 | `make test` | runs the pytest tests and `signoff run` on both kits' configurations |
 
-`make link-bench` runs the link bench described below.
+`make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench` runs the link bench described below.
 
 ## Sign-off
 
@@ -102,6 +102,24 @@ These times in ns come from `make link-bench` at commit f3d4f73.
 
 The transmission gate is five to six times faster than the single device on SKY130 at ss_cold, and about 1.6 times faster on SG13G2. At the present device sizes it still takes 30 to 61 ns at ss_cold to settle to 1%, which is longer than the specification's access limit of 20 ns. The block's charge-sharing delay and the sizing of the link cells have to be set against that.
 
+## Ladder model
+
+The ladder model gives the equalized level and split of every pair of a group, the charge and energy taken from VBL per read, and the number of reads that the ladder needs to form from lines at ground. It solves the charge-sharing steps of a read in sympy, with a line capacitance for every pair and a completeness f for every link. With `--kit` it takes the line capacitances and each link's conductance from the extracted cells on the kit's models at a corner, and computes f for a word-line time. `doc/model.md` describes the model, its command and its checks against simulation.
+
+```
+PYTHONPATH=src .venv/bin/python -m birail.model --pairs 4 --vcc 1.8
+PYTHONPATH=src .venv/bin/python -m birail.model --pairs 4 --kit sky130 --corner ss_cold --word-line-ns 12
+```
+
+These figures come from the second command on each kit at commit 7b63421, with 12 ns of word line. Only the middle link is left incomplete, and only at ss_cold.
+
+| kit | corner | f of the middle link | least split | specification's floor | reads until every level is within 10% |
+|---|---|---|---|---|---|
+| SKY130 | tt | 1.000 | 370 mV | 216 mV | 23 |
+| SKY130 | ss_cold | 0.793 | 314 mV | 194 mV | 24 |
+| SG13G2 | tt | 1.000 | 258 mV | 144 mV | 22 |
+| SG13G2 | ss_cold | 0.717 | 214 mV | 130 mV | 23 |
+
 ## Coupling to the gate strips
 
 Each bit line's first-metal stubs lie next to a gate strip, so a word-line or equalize edge couples into the two lines unequally. `signoff extract` on both configurations at commit 6655785 gives these coupling capacitances in fF for data 1, where BL is the high line.
@@ -128,9 +146,10 @@ Against a line of 25 fF, a full-swing edge on 0.2 fF moves a line by about 14 mV
 | `src/birail/kits/` | the kit interface and one module for each kit |
 | `src/birail/layout/` | device drawing for each kit, the bit-line row template |
 | `src/birail/primitives/` | the cell generators |
+| `src/birail/model/` | the sympy ladder model and its kit runs |
 | `src/birail/views/` | readers and checks of the built views |
 | `benches/` | ngspice decks |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests |
 | `tests/faults/` | the planted faults, as patches |
-| `doc/` | the design review table and the bench pages |
+| `doc/` | the design review table, the model page and the bench pages |
