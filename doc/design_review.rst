@@ -395,8 +395,9 @@ on both kits. Cases S1 to S3 come from a second reading of the design.
        with heavier lines splits less, against the iterated read map. With
        ``--kit`` the model takes each pair's line from 16 extracted rows, and
        at tt on SKY130 at commit 7b63421 it gives splits of 544, 371, 370 and
-       515 mV for pairs 1 to 4, without the probe's 20 fF of wire. The ladder rows come in
-       build step 5 and stay open as ``crrom_*:spec:ladder_*``.
+       515 mV for pairs 1 to 4, without the probe's 20 fF of wire. The
+       ladder rows come in build step 5 and stay open as
+       ``crrom_*:spec:ladder_*``.
    * - R5, pairs beside the middle link sensed first
      - Pair 3 was sensed in step A, before its slow link had passed its
        charge.
