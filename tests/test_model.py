@@ -7,7 +7,7 @@ import sympy as sp
 
 from birail.model import links
 from birail.model.__main__ import main
-from birail.model.ladder import (VCC, Group, ModelError, mode_reads, paper_level, paper_split, steady_state,
+from birail.model.ladder import (VCC, Group, ModelError, held_after, paper_level, paper_split, steady_state,
                                  uniform_steady_state)
 
 READS = 3000
@@ -55,6 +55,16 @@ def test_energy_of_complete_group(pairs):
           f"iterated VBL charge {charges[0]:.12f}")
     assert group.energy() == pytest.approx(1 / (2 * pairs), abs=1e-12)
     assert abs(charges[0] - group.vbl_charge()) < 1e-9
+
+
+def test_unequal_lines_in_no_order():
+    lines = [1.0, 1.4, 1.2, 0.9]
+    group = Group.build(4, 1.0, [2, 0.8, 0.6, 0.9, 1.5], lines)
+    levels, charges = iterated(group)
+    print(f"\nlines {lines}: splits {group.splits()}, link charges {group.charges()}")
+    assert group.splits() == pytest.approx([2 * group.charges()[0] / line for line in lines], rel=1e-12)
+    assert np.max(np.abs(levels - group.levels())) < 1e-9
+    assert np.max(np.abs(charges - group.charges())) < 1e-9
 
 
 def test_heavier_lines_split_less():
@@ -196,11 +206,70 @@ def test_split_that_never_passes_the_floor():
     assert wake.split_reads is None and wake.split_reads_mode is None
 
 
-@pytest.mark.parametrize("amplitude", [[0.5, 0.01], [0.01, 0.5]])
-def test_mode_reads_takes_the_latest_element(amplitude):
-    reads = mode_reads(np.array(amplitude), np.array([0.05, 0.05]), 0.5)
-    print(f"\namplitudes {amplitude}: {reads} reads")
-    assert reads == 4
+@pytest.mark.parametrize("flags", [[[True, False], [False, True], [False, False]],
+                                   [[False, True], [True, False], [False, False]]])
+def test_held_after_takes_the_latest_element(flags):
+    reads = held_after([np.array(row) for row in flags])
+    print(f"\nflags {flags}: held after {reads}")
+    assert reads == 2
+
+
+def first_read_above(group: Group) -> int | None:
+    """Read after which every split stays above the floor, counted without the model's own count."""
+    floor = group.split_floor()
+    states = group.iterate(2000)
+    above = [bool(np.all(group.splits(state) > floor)) for state in states[:-1]]
+    if not above[-1]:
+        return None
+    return len(above) - above[::-1].index(False) + 1 if False in above else 1
+
+
+def middle_link_at_floor(lines) -> float:
+    """f of the middle link that puts the least steady split on the floor, by bisection."""
+    low, high = 1e-3, 1.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        group = Group.build(4, 1.0, [2, 1, middle, 1, 2], lines)
+        low, high = (middle, high) if min(group.splits()) < group.split_floor() else (low, middle)
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("factor, expected", [(0.99, "never"), (1.01, "some")])
+def test_split_floor_reached_from_above(factor, expected):
+    # Let the splits settle just under or over the floor, pair 1's from above
+    lines = [30.0, 26.7, 23.3, 20.0]
+    group = Group.build(4, 1.0, [2, 1, factor * middle_link_at_floor(lines), 1, 2], lines)
+    wake = group.wake_up()
+    reference = first_read_above(group)
+    first = group.splits(group.iterate(1)[0])
+    print(f"\nfirst read's split of pair 1 {first[0]:.5f} V, least steady split {min(group.splits()):.5f} V, "
+          f"floor {group.split_floor():.5f} V: {wake}, counted apart {reference}")
+    assert first[0] > group.splits()[0]
+    assert wake.split_reads == reference
+    if expected == "never":
+        assert wake.split_reads is None and wake.split_reads_mode is None
+    else:
+        assert wake.split_reads is not None and abs(wake.split_reads - wake.split_reads_mode) <= 1
+
+
+def test_completeness_of_unequal_lines():
+    # Give pair 1 lines of 30 fF and pair 2 lines of 60 fF
+    values = links.completeness([1e-6, 1e-6, 1e-6], [30e-15, 60e-15], 20e-9)
+    print(f"\nf {values} against 2 (1 - e^-2/3), 1 - e^-1 and 2 (1 - e^-1/3)")
+    assert values == pytest.approx([2 * (1 - np.exp(-2 / 3)), 1 - np.exp(-1), 2 * (1 - np.exp(-1 / 3))], rel=1e-12)
+
+
+def test_halfway_ends_against_hand_values():
+    # Leave the middle link at f = 0.75, so that half of its start difference remains halfway
+    group = Group.build(2, 1.0, [2.0, 0.75, 2.0], [1.0, 3.0])
+    levels = group.levels()
+    ends = links.halfway(group)
+    meeting = (levels[0] + 3 * levels[1]) / 4
+    difference = 0.5 * (levels[0] - levels[1])
+    print(f"\nlevels {levels}, ends {ends}")
+    assert ends[1] == pytest.approx((meeting + difference * 3 / 4, meeting - difference / 4), abs=1e-12)
+    assert ends[0] == pytest.approx((1.0, 1.0 - links.SMALLEST_DIFFERENCE), abs=1e-12)
+    assert ends[2] == pytest.approx((links.SMALLEST_DIFFERENCE, 0.0), abs=1e-12)
 
 
 def test_completeness_against_hand_values():
@@ -231,10 +300,18 @@ def test_iteration_that_never_settles(tmp_path):
     assert runner.calls == 6
 
 
-def test_iteration_that_settles(tmp_path):
-    def steady(kit_name, corner, levels, ends, folder, view, root):
-        return links.LinkRun(tuple(levels), tuple(ends), (1e-3, 1e-4, 3e-6, 1e-4, 1e-3), (50e-15,) * 4)
+def steady(kit_name, corner, levels, ends, folder, view, root):
+    return links.LinkRun(tuple(levels), tuple(ends), (1e-3, 1e-4, 3e-6, 1e-4, 1e-3), (50e-15,) * 4)
 
+
+def test_iteration_that_settles_on_its_last_run(tmp_path):
+    print("\na runner that settles on its second run, with a limit of 2 runs and of 1 run")
+    assert links.solve("sg13g2", "tt", 4, 12, tmp_path, limit=2, runner=steady).runs == 2
+    with pytest.raises(ModelError, match="did not converge in 1 runs"):
+        links.solve("sg13g2", "tt", 4, 12, tmp_path, limit=1, runner=steady)
+
+
+def test_iteration_that_settles(tmp_path):
     result = links.solve("sg13g2", "tt", 4, 12, tmp_path, runner=steady)
     expected = links.completeness([1e-3, 1e-4, 3e-6, 1e-4, 1e-3], [50e-15] * 4, 12e-9)
     print(f"\nsolved in {result.runs} runs: f {result.group.completeness}")
@@ -275,7 +352,31 @@ def test_garbled_run_printout(printout, message):
         links.read_run(printout, LEVELS, ENDS)
 
 
+def test_run_printout_with_wrong_ends():
+    print("\ntwo link ends for three links, and a link with no voltage across it")
+    with pytest.raises(ModelError, match="got end levels for 2"):
+        links.read_run(PRINTOUT, LEVELS, ENDS[:2])
+    with pytest.raises(ModelError, match="link 1 passes"):
+        links.read_run(PRINTOUT, LEVELS, [ENDS[0], (0.6, 0.6), ENDS[2]])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the corners"),
+    ("[[corner]\nname = 'tt'\n", "cannot read the corners"),
+    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\ntemp = 27\n", "lacks process, vdd or temp"),
+    ("[[corner]]\nname = 'ss_cold'\nprocess = 'ss'\nvdd = 1.62\ntemp = -40\n", "no corner 'tt'"),
+])
+def test_bad_limits_file(tmp_path, text, message):
+    (tmp_path / "signoff").mkdir()
+    if text is not None:
+        (tmp_path / "signoff" / "crrom_sky130.limits.toml").write_text(text)
+    print(f"\nexpecting '{message}'")
+    with pytest.raises(ModelError, match=message):
+        links.read_corner("sky130", "tt", tmp_path)
+
+
 def test_missing_netlists(tmp_path):
+    print("\nno extracted netlists under an empty root")
     (tmp_path / "signoff").mkdir()
     with pytest.raises(ModelError, match="run make extracted"):
         links.netlist_files("sky130", 4, "extracted", tmp_path)
@@ -288,12 +389,38 @@ def test_command_prints_the_table(capsys):
     for pair, level, fraction in ((1, 1.575, 0.875), (2, 1.125, 0.625), (3, 0.675, 0.375), (4, 0.225, 0.125)):
         assert f"{pair:<4}  {level:9.4f}  {fraction:11.4f}     0.4500       0.2500" in out
     assert "charge from VBL per read: 0.1250 C VCC" in out
+    assert "single-ended group of 4 lines: 4.0000 C VCC^2 with every line discharged, 2.0000 C VCC^2" in out
+    assert "paper's comparison: 1/N = 0.2500 C VCC^2 against N = 4.0000 C VCC^2" in out
     assert "slowest mode: 0.8536 a read" in out
 
 
+def test_command_prints_charge_and_energy(capsys):
+    # Sum 1 / (f C_s) over the links: 1/40 + 1/24 + 1/15 + 1/24 + 1/40 = 0.2 per fF
+    assert main(["--pairs", "4", "--vcc", "1.8", "--completeness", "2,1,0.5,1,2", "--line-ff", "40,60,60,40"]) == 0
+    out = capsys.readouterr().out
+    print(out)
+    charge = 1.8 / 0.2
+    assert f"with C the mean line of 50.00 fF: {charge:.2f} fC and {charge * 1.8:.2f} fJ" in out
+    assert f"charge from VBL per read: {charge / (50 * 1.8):.4f} C VCC" in out
+
+
 @pytest.mark.parametrize("arguments, message", [
-    (["--pairs", "0"], "at least 1"),
-    (["--pairs", "-3"], "at least 1"),
+    (["--pairs", "0"], "from 1 to 64"),
+    (["--pairs", "-3"], "from 1 to 64"),
+    (["--pairs", "65"], "from 1 to 64"),
+    (["--pairs", "4", "--vcc", "10.01"], "at most 10"),
+    (["--pairs", "4", "--completeness", "2,1,0.00000099,1,2"], "link 2 is an inner link"),
+    (["--pairs", "4", "--line-ff", "1,1000.1,1,1"], "more than 1000 times"),
+    (["--pairs", "4", "--line-ff", "25,x,25,25"], "not a number"),
+    (["--pairs", "4", "--kit", "sg13g2", "--word-line-ns", "fast"], "not a number"),
+    (["--pairs", "4", "--kit", "sg13g2", "--word-line-ns", "12", "--completeness", "2,1,1,1,2"], "exclude"),
+    (["--pairs", "4", "--kit", "sg13g2", "--word-line-ns", "12", "--vcc", "1.2"], "exclude"),
+    (["--pairs", "4", "--kit", "sg13g2", "--word-line-ns", "12", "--line-ff", "25,25,25"], "need 4 line"),
+    (["--pairs", "4", "--kit", "sg13g2", "--word-line-ns", "12", "--wire-ff", "-1"], "0 or more"),
+    (["--pairs", "4", "--kit", "sg13g2", "--word-line-ns", "12", "--run-folder", "/dev/null/runs"],
+     "cannot write the run folder"),
+    (["--pairs", "4", "--corner", "ss_cold"], "--corner needs --kit"),
+    (["--pairs", "4", "--wire-ff", "20"], "--wire-ff needs --kit"),
     (["--pairs", "four"], "not a whole number"),
     (["--pairs", "4", "--vcc", "high"], "not a number"),
     (["--pairs", "4", "--vcc", "0"], "VCC must be a positive"),

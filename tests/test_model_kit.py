@@ -126,14 +126,20 @@ def test_line_capacitance_against_charge(tmp_path):
         *rows, "xequalize line partner 0 vdd 0 vdd equalizer_pmos",
         ".tran 1p 5n 0 5p",
         ".control", "run", "let drawn = -i(vline)", "meas tran charge integ drawn from=0.5n to=5n",
+        "let returned = i(vpartner)", "meas tran partner integ returned from=0.5n to=5n",
         ".endc", ".end", ""])
     log = ngspice(tmp_path / "charge", "sg13g2", deck)
     stepped = figure(log, "charge") / 0.01
+    partner = figure(log, "partner") / 0.01
 
-    # Compare with the model's AC figure for the same line
-    model_line = figure(run_log(tmp_path / "model"), "line2")
-    print(f"  AC {model_line * 1e15:.2f} fF, charge {stepped * 1e15:.2f} fF")
+    # Compare with the model's AC figures for the same lines
+    model_line, model_partner = (figure(run_log(tmp_path / "model"), name) for name in ("line2", "partner2"))
+    print(f"  BL: AC {model_line * 1e15:.2f} fF, charge {stepped * 1e15:.2f} fF")
+    print(f"  BLB: AC {model_partner * 1e15:.2f} fF, charge {partner * 1e15:.2f} fF")
+    print(f"  pair 2 in the model {run.lines[1] * 1e15:.2f} fF")
     assert model_line == pytest.approx(stepped, rel=0.05)
+    assert model_partner == pytest.approx(partner, rel=0.05)
+    assert run.lines[1] == pytest.approx((stepped + partner) / 2, rel=0.05)
 
 
 def run_log(folder: Path) -> str:

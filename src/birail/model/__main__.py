@@ -51,7 +51,9 @@ def parser() -> argparse.ArgumentParser:
                           help="line capacitance of every pair in fF (default: equal lines, or with --kit "
                                "the extracted cells)")
     commands.add_argument("--kit", type=kit_name, help="compute f of every link on this kit's models")
-    commands.add_argument("--corner", default="tt", help="corner of the specification for --kit (default tt)")
+    commands.add_argument("--corner", help="corner of the specification for --kit (default tt)")
+    commands.add_argument("--wire-ff", type=number,
+                          help="wire in fF to add to every extracted line, with --kit (default 0)")
     commands.add_argument("--word-line-ns", type=number, help="word-line time T in ns, needed with --kit")
     commands.add_argument("--run-folder", type=Path,
                           help="folder for the ngspice runs (default build/model/KIT-CORNER)")
@@ -102,7 +104,7 @@ def main(arguments: list[str] | None = None) -> int:
     given = commands.parse_args(arguments)
     try:
         if given.kit is None:
-            for name in ("word_line_ns", "run_folder"):
+            for name in ("corner", "wire_ff", "word_line_ns", "run_folder"):
                 if getattr(given, name) is not None:
                     commands.error(f"--{name.replace('_', '-')} needs --kit")
             group = Group.build(given.pairs, 1.0 if given.vcc is None else given.vcc, given.completeness,
@@ -120,15 +122,20 @@ def main(arguments: list[str] | None = None) -> int:
         if given.line_ff is not None and len(given.line_ff) != given.pairs:
             raise ModelError(f"{given.pairs} pairs need {given.pairs} line capacitances, "
                              f"got {len(given.line_ff)}")
-        folder = given.run_folder or ROOT / "build" / "model" / f"{given.kit}-{given.corner}"
-        result = solve(given.kit, given.corner, given.pairs, given.word_line_ns, folder, given.line_ff)
+        if given.line_ff is not None and given.wire_ff is not None:
+            commands.error("--line-ff and --wire-ff exclude each other, since --line-ff gives the whole line")
+        corner = given.corner or "tt"
+        folder = given.run_folder or ROOT / "build" / "model" / f"{given.kit}-{corner}"
+        result = solve(given.kit, corner, given.pairs, given.word_line_ns, folder, given.line_ff,
+                       wire_ff=given.wire_ff or 0.0)
     except ModelError as error:
         commands.error(str(error))
 
     # Print every link, then the group
     group = result.group
     kinds = pair_kinds(given.pairs)
-    print(f"{given.kit} at {given.corner}, word line {given.word_line_ns:g} ns, solved in {result.runs} runs")
+    wire = f", {given.wire_ff:g} fF of wire a line" if given.wire_ff else ""
+    print(f"{given.kit} at {corner}, word line {given.word_line_ns:g} ns{wire}, solved in {result.runs} runs")
     print("link  devices            conductance (uS)  f")
     for link, (conductance, value) in enumerate(zip(result.conductance, group.completeness)):
         above = kinds[link - 1] if link > 0 else "VBL"

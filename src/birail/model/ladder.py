@@ -9,7 +9,13 @@ import numpy as np
 import sympy as sp
 
 VCC = sp.Symbol("VCC", positive=True)
-READ_LIMIT = 10_000
+READ_LIMIT = 100_000
+SETTLED = 1e-6
+SLOW_SHARE = 0.95
+MOST_PAIRS = 64
+MOST_VCC = 10.0
+LEAST_COMPLETENESS = 1e-6
+LINE_SPREAD = 1000.0
 LEVEL_BAND = 0.1
 SPLIT_FLOOR = 0.6
 
@@ -143,14 +149,14 @@ def complete(pairs: int) -> list[float]:
 
 
 def check_pairs(pairs) -> None:
-    if isinstance(pairs, bool) or not isinstance(pairs, int) or pairs < 1:
-        raise ModelError(f"the pair count must be a whole number of at least 1, got {pairs!r}")
+    if isinstance(pairs, bool) or not isinstance(pairs, int) or not 1 <= pairs <= MOST_PAIRS:
+        raise ModelError(f"the pair count must be a whole number from 1 to {MOST_PAIRS}, got {pairs!r}")
 
 
 def check_inputs(pairs, vcc, completeness, lines) -> None:
     check_pairs(pairs)
-    if not (isinstance(vcc, (int, float)) and math.isfinite(vcc) and vcc > 0):
-        raise ModelError(f"VCC must be a positive number of volts, got {vcc!r}")
+    if not (isinstance(vcc, (int, float)) and math.isfinite(vcc) and 0 < vcc <= MOST_VCC):
+        raise ModelError(f"VCC must be a positive number of volts, at most {MOST_VCC:g}, got {vcc!r}")
     if len(completeness) != pairs + 1:
         raise ModelError(f"{pairs} pairs have {pairs + 1} links, so they need {pairs + 1} completeness "
                          f"values, got {len(completeness)}")
@@ -159,13 +165,16 @@ def check_inputs(pairs, vcc, completeness, lines) -> None:
     for link, value in enumerate(completeness):
         rail = link in (0, pairs)
         most = 2.0 if rail else 1.0
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and 0 < value <= most):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and LEAST_COMPLETENESS <= value <= most):
             kind = "a rail" if rail else "an inner"
-            raise ModelError(f"link {link} is {kind} link, so its completeness must lie above 0 and "
-                             f"at most {most:g}, got {value!r}")
+            raise ModelError(f"link {link} is {kind} link, so its completeness must lie from "
+                             f"{LEAST_COMPLETENESS:g} to {most:g}, got {value!r}")
     for pair, value in enumerate(lines, start=1):
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise ModelError(f"the line capacitance of pair {pair} must be positive, got {value!r}")
+    if max(lines) > LINE_SPREAD * min(lines):
+        raise ModelError(f"the largest line capacitance is more than {LINE_SPREAD:g} times the least: "
+                         f"{max(lines):g} against {min(lines):g}")
 
 
 @dataclass(frozen=True)
@@ -220,7 +229,10 @@ class Group:
 
     def levels(self) -> np.ndarray:
         matrix, offset = self.matrices()
-        return np.linalg.solve(np.eye(self.pairs) - matrix, offset)
+        try:
+            return np.linalg.solve(np.eye(self.pairs) - matrix, offset)
+        except np.linalg.LinAlgError as error:
+            raise ModelError(f"the steady state cannot be solved: {error}") from None
 
     def charges(self, levels=None) -> np.ndarray:
         """Charge passed by every link in one read, in the unit of lines times volts."""
@@ -262,55 +274,59 @@ class Group:
         return SPLIT_FLOOR * self.vcc / (self.pairs + 1)
 
     def wake_up(self) -> WakeUp:
-        """Reads from ground until every level is within 10% and until every split passes the floor."""
+        """Reads from ground until every level stays within 10% and every split stays above the floor.
+
+        Each count is found twice: by iterating the read, and from the
+        slowest modes alone, which are those within 5% of the slowest.
+        """
         matrix, offset = self.matrices()
-        charge_matrix, charge_offset = self.charge_matrices()
+        charge_matrix, _ = self.charge_matrices()
         target = self.levels()
         lines = np.array(self.lines)
+        band = LEVEL_BAND * np.abs(target)
+        margin = self.splits(target) - self.split_floor()
+        scales = [float(np.min(band)), *(abs(float(value)) for value in margin if value != 0)]
+        small = SETTLED * min(scales)
 
-        # Count by iteration
-        def splits_of(state):
-            charges = charge_matrix @ state + charge_offset
+        # Split error of read n follows the level error before it
+        def split_error(level_error):
+            charges = charge_matrix @ level_error
             return (charges[:-1] + charges[1:]) / lines
 
-        level_reads = split_reads = None
+        # Iterate the read from ground
         state = np.zeros(self.pairs)
-        floor = self.split_floor()
-        for read in range(1, READ_LIMIT + 1):
-            if split_reads is None and np.all(splits_of(state) > floor):
-                split_reads = read
+        errors = [state - target]
+        while np.max(np.abs(errors[-1])) > small:
+            if len(errors) > READ_LIMIT:
+                raise ModelError(f"the ladder is not within {small:.3g} V of its steady state after "
+                                 f"{READ_LIMIT} reads")
             state = matrix @ state + offset
-            if level_reads is None and np.all(np.abs(state - target) <= LEVEL_BAND * np.abs(target)):
-                level_reads = read
-            if level_reads is not None and split_reads is not None:
-                break
+            errors.append(state - target)
 
-        # Estimate from the slowest mode alone
+        # Keep only the slowest modes
         values, vectors = np.linalg.eig(matrix)
-        slowest = int(np.argmax(np.abs(values)))
-        factor = abs(values[slowest])
-        weights = np.linalg.solve(vectors, -target)
-        mode = np.real(vectors[:, slowest] * weights[slowest])
+        weights = np.linalg.solve(vectors, errors[0].astype(complex))
+        slowest = np.abs(values) >= SLOW_SHARE * np.max(np.abs(values))
+        modes = []
+        for read in range(len(errors)):
+            modes.append(np.real(vectors[:, slowest] @ (weights[slowest] * values[slowest] ** read)))
 
-        # Split error of read n follows the levels before it
-        split_mode = np.real(((charge_matrix @ mode)[:-1] + (charge_matrix @ mode)[1:]) / lines)
-        steady_splits = splits_of(target)
-        level_reads_mode = mode_reads(mode, LEVEL_BAND * np.abs(target), factor)
-        split_reads_mode = mode_reads(split_mode, steady_splits - floor, factor)
-        if split_reads_mode is not None:
-            split_reads_mode += 1
-        return WakeUp(level_reads, level_reads_mode, split_reads, split_reads_mode)
-
-
-def mode_reads(amplitude: np.ndarray, margin: np.ndarray, factor: float) -> int | None:
-    """Least n with |amplitude| factor^n within margin for every element, or None if never."""
-    if np.any(margin <= 0) or factor >= 1:
-        return None
-    reads = 0
-    for size, room in zip(np.abs(amplitude), margin):
-        if size > room:
-            if factor <= 0:
-                reads = max(reads, 1)
+        # Count both ways
+        counts = []
+        for sequence in (errors, modes):
+            counts.append(held_after([np.abs(error) > band for error in sequence]))
+            if np.any(margin <= 0):
+                counts.append(None)
             else:
-                reads = max(reads, math.ceil(math.log(room / size) / math.log(factor)))
-    return reads
+                splits = [split_error(error) <= -margin for error in sequence[:-1]]
+                counts.append(held_after(splits) + 1)
+        return WakeUp(counts[0], counts[2], counts[1], counts[3])
+
+
+def held_after(outside: list[np.ndarray]) -> int:
+    """Index after the last element that has a flag set, or 0 if none has."""
+    last = -1
+    for read, flags in enumerate(outside):
+        if np.any(flags):
+            last = read
+    return last + 1

@@ -198,9 +198,12 @@ def run_links(kit_name: str, corner: Corner, levels, ends, folder: Path, view: s
         text = deck(kit_name, corner, levels, ends, view, root, rows, equalizers)
     except KitError as error:
         raise ModelError(str(error)) from None
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(start) + "\n")
-    (folder / "links.sp").write_text(text)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("\n".join(start) + "\n")
+        (folder / "links.sp").write_text(text)
+    except OSError as error:
+        raise ModelError(f"cannot write the run folder {folder}: {error}") from None
 
     # Run on one thread
     environment = dict(os.environ, OMP_NUM_THREADS="1")
@@ -273,7 +276,7 @@ def completeness(conductance, lines, word_line: float) -> list[float]:
 
 def solve(kit_name: str, corner_name: str, pairs: int, word_line_ns: float, folder: Path,
           lines_ff=None, view: str = "extracted", root: Path = ROOT, limit: int = ITERATION_LIMIT,
-          runner=run_links) -> KitLadder:
+          runner=run_links, wire_ff: float = 0.0) -> KitLadder:
     """Levels and f solved together by fixed-point iteration, one ngspice run a step."""
     try:
         get_kit(kit_name)
@@ -284,6 +287,8 @@ def solve(kit_name: str, corner_name: str, pairs: int, word_line_ns: float, fold
         raise ModelError(f"the word-line time must be a positive number of ns, got {word_line_ns!r}")
     corner = read_corner(kit_name, corner_name, root)
     word_line = word_line_ns * 1e-9
+    if not (isinstance(wire_ff, (int, float)) and math.isfinite(wire_ff) and wire_ff >= 0):
+        raise ModelError(f"the wire of a line must be a number of fF, 0 or more, got {wire_ff!r}")
     given = None if lines_ff is None else [value * 1e-15 for value in lines_ff]
     group = Group.build(pairs, corner.vdd, complete(pairs), given)
 
@@ -298,7 +303,7 @@ def solve(kit_name: str, corner_name: str, pairs: int, word_line_ns: float, fold
     for step in range(1, limit + 1):
         levels, ends = group.levels(), halfway(group)
         run = runner(kit_name, corner, list(levels), ends, folder / f"step{step}", view, root)
-        lines = given or list(run.lines)
+        lines = given or [line + wire_ff * 1e-15 for line in run.lines]
         result = Group.build(pairs, corner.vdd, completeness(run.conductance, lines, word_line), lines)
         change = max(float(np.max(np.abs(result.levels() - levels))),
                      float(np.max(np.abs(np.array(halfway(result)) - np.array(ends)))))
