@@ -32,13 +32,14 @@ Run it from the project's root with `PYTHONPATH=src` and the project's `.venv`. 
 
 | option | meaning |
 |---|---|
-| `--pairs N` | pairs in the group, at least 1 |
-| `--vcc V` | supply in volts, 1 V if you leave it out |
-| `--completeness F0,...,FN` | f of every link, above 0 and at most 2 for a rail link and 1 for an inner link; every link complete if you leave it out |
-| `--line-ff C1,...,CN` | line capacitance of every pair in fF; equal lines if you leave it out |
+| `--pairs N` | pairs in the group, from 1 to 64 |
+| `--vcc V` | supply in volts, at most 10 V, and 1 V if you leave it out |
+| `--completeness F0,...,FN` | f of every link, from 1e-6 to 2 for a rail link and to 1 for an inner link; every link complete if you leave it out |
+| `--line-ff C1,...,CN` | line capacitance of every pair in fF, the largest at most 1000 times the least; equal lines if you leave it out |
 | `--kit sky130` or `sg13g2` | compute f of every link and the line capacitances on the kit's models |
 | `--corner tt`, `ss_cold` or `ff_hot` | the corner of the specification for `--kit`, which also sets VCC |
 | `--word-line-ns T` | the time that the word line stays on, needed with `--kit` |
+| `--wire-ff W` | wire in fF that `--kit` adds to every extracted line, 0 if you leave it out |
 | `--run-folder PATH` | where the kit's ngspice runs go, `build/model/KIT-CORNER` if you leave it out |
 
 A bad input stops the command with a message and a non-zero exit. Charge and energy are given in units of C VCC and C VCC², where C is the mean line capacitance, and in fC and fJ when the capacitances are known.
@@ -49,15 +50,15 @@ With `--kit`, the model draws the group that the project builds. Pairs above the
 
 Each step is one ngspice run on one thread, with the models of the corner read from the specification's limits file.
 
-- Every link is built from its two devices in series, taken from the cells of the pairs that it joins, and a DC operating point gives its current between its two end levels.
-- Every pair's lines are built from 16 rows of its cell and its equalizer, with every word line and equalize line off. An AC run at 1 MHz drives the two lines in opposite directions from the pair's level and gives the capacitance of each line. C_M is the mean of the two. The opposite drive counts the coupling between the two lines twice, as a split sees it.
+- Every inner link is built from its two devices in series, taken from the cells of the pairs that it joins, and a rail link from its one device. A DC operating point gives the link's current between its two end levels.
+- Every pair's lines are built from 16 rows of its cell and its equalizer, with every word line and equalize line off. An AC run at 1 MHz drives the two lines in opposite directions from the pair's level and gives the capacitance of each line. C_M is the mean of the two, to which `--wire-ff` adds its wire. The opposite drive counts the coupling between the two lines twice, as a split sees it.
 - f comes from the conductance G of each link and the word-line time T, with the design's exponential forms. An inner link has f = 1 - exp(-G T / C_s), where C_s is the series capacitance of its two lines, and a rail link has f = 2 (1 - exp(-G T / C_M)).
 
-A link near VCC/2 is far from linear. In `test_middle_link_against_link_bench` the middle link of SKY130 at tt conducts 68.5 uS across the link bench's start difference of 0.45 V and 38.9 uS across 18 mV where its lines meet, and at ss_cold both devices of each gate are closer to threshold. The model therefore takes each link's conductance with its ends at the geometric mean of its start and end differences, which is where a linear link stands halfway through the word line. The levels depend on f and f on the levels, so the model repeats the run until the levels and link ends that a run used come back within 0.1 mV per volt of VCC. Anderson mixing of the last three steps makes that take 2 to 6 runs. The limit is 30 runs, and a model that has not converged by then stops with an error.
+A link near VCC/2 is far from linear. In `test_middle_link_against_link_bench` at commit 79dfab4 the middle link of SKY130 at tt conducts 68.5 uS across the link bench's start difference of 0.45 V and 38.9 uS across 18 mV where its lines meet, and at ss_cold both devices of each gate are closer to threshold. The model therefore takes each link's conductance with its ends at the geometric mean of its start and end differences, which is where a linear link stands halfway through the word line. The levels depend on f and f on the levels, so the model repeats the run until the levels and link ends that a run used come back within 0.1 mV per volt of VCC. Anderson mixing of the last three steps speeds this up, and with 12 ns of word line it took 2 to 6 runs. The limit is 30 runs, and a model that has not converged by then stops with an error.
 
 ### Results on the kits
 
-These figures come from `python -m birail.model --pairs 4 --kit KIT --corner C --word-line-ns 12` at commit 7b63421. Levels and splits are fractions of the corner's VCC.
+These figures come from `python -m birail.model --pairs 4 --kit KIT --corner C --word-line-ns 12` at commit 7b63421, and the same runs at commit 79dfab4 gave the same figures. Levels and splits are fractions of the corner's VCC.
 
 | quantity | SKY130 tt | SKY130 ss_cold | SG13G2 tt | SG13G2 ss_cold |
 |---|---|---|---|---|
@@ -76,26 +77,28 @@ These figures come from `python -m birail.model --pairs 4 --kit KIT --corner C -
 
 Pairs 2 and 3 carry link cells, with two junctions a row on each line, so their lines are about 40% heavier on SKY130 and 33% heavier on SG13G2, and they split less. Only the middle link is left incomplete at 12 ns, and only at ss_cold. It moves pairs 2 and 3 apart, which gives the devices beside VCC/2 more drive. These lines hold 16 rows and an equalizer but no wire beyond the cells and no multiplexer, so the block's lines will be heavier.
 
+The design's probe of 16 rows gave steady splits of 522, 402, 396 and 480 mV for pairs 1 to 4 at tt on SKY130 (Charge-recycling ROM read path, section "Array"). The design gives that probe 20 fF of wire a line and 8 ns of word line (section "Incomplete sharing"). The model with those values, `--kit sky130 --corner tt --word-line-ns 8 --wire-ff 20` at commit 79dfab4, gives 516, 394, 393 and 497 mV, within 4% of the probe on every pair.
+
 ### Checks against simulation
 
 | figure | second simulation or hand value | result | test |
 |---|---|---|---|
 | conductance of the middle link at tt on SKY130, where its lines meet | the link bench's settling time of the transmission-gate link on the schematic, against (R C / 2) ln 50 with C of 25 fF and one row of the link cell | 1.308 ns against 1.432 ns | `test_middle_link_against_link_bench` |
 | f of the middle link at ss_cold, 12 ns | a transient of the same two link cells between lines of the model's C, started at the model's levels | 0.793 against 0.727 on SKY130, 0.717 against 0.688 on SG13G2 | `test_middle_link_completeness_against_transient` |
-| line capacitance of pair 2 at tt on SG13G2 | the charge that a 20 mV differential step draws into the same 16 rows and equalizer | 71.10 fF both ways | `test_line_capacitance_against_charge` |
+| line capacitance of pair 2 at tt on SG13G2 | the charge that a 20 mV differential step draws into the same 16 rows and equalizer | BL 71.10 fF and BLB 66.23 fF, the same to two decimals both ways, and a mean of 68.67 fF | `test_line_capacitance_against_charge` |
 
-The tests are in `tests/test_model_kit.py` and hold these to 30%, 15% and 5%. The model's f is 4 to 9% above the transient's. The transient also charges the link's inner node, which the model leaves out. The design expects an f of about 0.55 for the middle link at ss_cold on SKY130, from the link bench's time constant with lines of 25 fF. The model and the transient both give more, since the link conducts best early in the word line, across the larger difference.
+These figures come from `pytest -s tests/test_model_kit.py` at commit 79dfab4. The tests hold them to 30%, 15% and 5%. The model's f is 4 to 9% above the transient's. The transient also charges the link's inner node, which the model leaves out. The design expects an f of about 0.55 for the middle link at ss_cold on SKY130, from the link bench's time constant with lines of 25 fF. The model and the transient both give more, since the link conducts best early in the word line, across the larger difference.
 
 ## Results with every link complete
 
-With every f at its full value and equal lines, the model gives the closed forms of the design's table. These figures come from `python -m birail.model --pairs N --vcc V` at commit 7b63421.
+With every f at its full value and equal lines, the model gives the closed forms of the design's table. These figures come from `python -m birail.model --pairs N --vcc V` at commits 7b63421 and 79dfab4, which gave the same figures.
 
 | N | split | charge from VBL per read | energy from VBL per read | slowest mode | reads until every level is within 10% | reads until every split passes 0.6 VCC / (N + 1) |
 |---|---|---|---|---|---|---|
 | 4 | VCC / 4, 450 mV at 1.8 V and 300 mV at 1.2 V | 0.125 C VCC | 0.125 C VCC² | 0.854 | 19 | 9 |
 | 8 | VCC / 8, 225 mV at 1.8 V and 150 mV at 1.2 V | 0.0625 C VCC | 0.0625 C VCC² | 0.962 | 78 | 38 |
 
-Both wake-up counts are found by iterating the read from lines at ground and again from the slowest mode alone, and the two agree within one read. The iteration is the figure that the command prints first.
+Each wake-up count is the read after which every level stays within 10% of its steady value, or every split stays above the floor. The command finds each count by iterating the read from lines at ground, and prints beside it the count from the slowest modes alone, those that decay within 5% of the slowest. For the groups above and for the kits' groups the two agree within one read. Where the steady split lies on or under the floor, the count is "never". With `--kit`, both counts use the f and C of the steady state, so they leave out that the links work at other levels while the ladder forms.
 
 A single-ended precharged group of N lines with the same C draws N C VCC² a read when every line discharges, or half that for random data. The charge-recycling group draws C VCC² / (2N). The paper gives 1/N C VCC² against N C VCC² (A Low Power Charge-Recycling ROM Architecture, section 2.1), so its figure for the charge-recycling group is twice the model's.
 
@@ -122,4 +125,4 @@ Levels are fractions of VCC. The paper's levels are not symmetric about VCC/2, a
 
 ## What the model leaves out
 
-The model takes each line as one capacitance and each link as one conductance at one operating point. It leaves out charge injection from the word-line and equalize edges, sharing with the multiplexer and sense-amplifier inputs, leakage, and an equalize step that does not finish. The read benches of the block see all of these, and the specification's ladder rows compare their levels with this model within 10%.
+The model takes each line as one capacitance and each link as one conductance at one operating point. It gives the two lines of a pair their mean capacitance, although on the link-cell pairs of SG13G2 they differ by 7%. It leaves out charge injection from the word-line and equalize edges, sharing with the multiplexer and sense-amplifier inputs, leakage, and an equalize step that does not finish. The read benches of the block see all of these, and the specification's ladder rows compare their levels with this model within 10%.
