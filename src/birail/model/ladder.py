@@ -305,7 +305,10 @@ class Group:
 
         # Keep only the slowest modes
         values, vectors = np.linalg.eig(matrix)
-        weights = np.linalg.solve(vectors, errors[0].astype(complex))
+        try:
+            weights = np.linalg.solve(vectors, errors[0].astype(complex))
+        except np.linalg.LinAlgError:
+            raise ModelError("the read map has too few independent modes to split the start into") from None
         slowest = np.abs(values) >= SLOW_SHARE * np.max(np.abs(values))
         modes = []
         for read in range(len(errors)):

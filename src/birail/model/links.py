@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from ..kits import KitError, get_kit
-from .ladder import Group, ModelError, check_pairs, complete
+from .ladder import LEAST_COMPLETENESS, Group, ModelError, check_pairs, complete
 
 ROOT = Path(__file__).resolve().parents[3]
 ROWS = 16
@@ -319,7 +319,7 @@ def solve(kit_name: str, corner_name: str, pairs: int, word_line_ns: float, fold
             inputs[0][pairs + 1:] = outputs[0][pairs + 1:]
         state = mix(inputs[-MIXING_DEPTH:], outputs[-MIXING_DEPTH:])
         most = np.array(complete(pairs))
-        state[:pairs + 1] = np.clip(state[:pairs + 1], 1e-6, most)
+        state[:pairs + 1] = np.clip(state[:pairs + 1], LEAST_COMPLETENESS, most)
         group = Group.build(pairs, corner.vdd, list(state[:pairs + 1]),
                             given or list(np.maximum(state[pairs + 1:], 1e-6) * scale))
     raise ModelError(f"the levels and f of {kit_name} at {corner_name} did not converge in {limit} runs; "
