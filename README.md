@@ -47,7 +47,7 @@ The times below come from `signoff run` at commit f3d4f73, once with all 8 cores
 | faults | 11 s | 10 s | 13 s | 19 s |
 | whole run | 15.7 s | 15.8 s | 21.6 s | 30.4 s |
 
-A clean clone of commit 90efad5 ran `.ci/run` in 93 s on 8 cores and in 105 s held to 2 cores, most of it spent installing the virtual environment.
+A clean clone of commit 99d4a2e ran `.ci/run` in 168 s on 8 cores and in 165 s held to 2 cores. The pytest tests took 75 s of that on 8 cores and 69 s on 2, and most of the rest went to installing the virtual environment. Of the tests, `tests/test_model_kit.py` takes longest, 52 s on its own at commit 79dfab4, since it runs the model on both kits' transistor models.
 
 ## Cells
 
