@@ -4,7 +4,7 @@ KITS := sky130 sg13g2
 PYTHON := .venv/bin/python
 RUN := PYTHONPATH=src PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON)
 
-.PHONY: all setup cells extracted test pytest signoff link-bench clean
+.PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench clean
 
 all: cells
 
@@ -52,6 +52,28 @@ link-bench: cells
 			|| { cat build/link/$$run.log; echo "link bench: $$run gave no settling time"; exit 1; }; \
 		sed 's/^/  /' build/link/$$run.txt; \
 	done; done; done
+
+equalize-bench:
+	@mkdir -p build/equalize
+	@# Run each kit, corner and view in its own folder, one core each
+	@# Take the figures from the measure's own log, since signoff keeps none
+	@# from a run whose measure fails it.
+	@status=0; \
+	for kit in $(KITS); do for corner in tt ss_cold; do for view in schematic extracted; do \
+		run=$$kit-$$corner-$$view; \
+		flag=$$(test $$view = schematic && echo --schematic); \
+		echo "equalize bench: $$kit $$corner $$view"; \
+		rm -rf build/equalize/runs/$$run; \
+		signoff sim signoff/crrom_$$kit.toml equalize --corner $$corner $$flag -j 1 --out build/equalize/runs/$$run \
+			> build/equalize/$$run.log 2>&1; passed=$$?; \
+		cat build/equalize/runs/$$run/spec/equalize/*/post.log 2>/dev/null \
+			| awk -F' = ' 'NF == 2 && $$2 ~ /^[-+0-9.e]+$$/' > build/equalize/$$run.txt; \
+		sed 's/^/  /' build/equalize/$$run.txt; \
+		if [ $$passed -ne 0 ] || [ ! -s build/equalize/$$run.txt ]; then \
+			cat build/equalize/$$run.log; echo "equalize bench: $$run failed"; status=1; \
+		fi; \
+	done; done; done; \
+	exit $$status
 
 clean:
 	rm -rf build

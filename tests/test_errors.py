@@ -103,12 +103,16 @@ def test_garbled_cell_pair_parameters(kit_name):
 def test_garbled_equalizer_parameters(kit_name):
     kit = get_kit(kit_name)
     sizes = cells(kit)["equalizer_nmos"].sizes
-    print(f"\n{kit_name}: equalizer with a negative width and kind link")
+    print(f"\n{kit_name}: equalizer with a negative width, no rows, too many rows and a row count of True")
     for view in ("schematic", "layout"):
-        negative = Equalizer("pmos", Sizes(-sizes.width, sizes.length))
+        negative = Equalizer(Sizes(-sizes.width, sizes.length), pmos_rows=1)
         expect(KitError, ["width", f"-{sizes.width}"], getattr(negative, view), kit, "negative")
-        kind = Equalizer("link", sizes)
-        expect(KitError, ["'link'"], getattr(kind, view), kit, "kind")
+        empty = Equalizer(sizes)
+        expect(KitError, ["at least one"], getattr(empty, view), kit, "empty")
+        crowded = Equalizer(sizes, pmos_rows=3, slots=(1, 2))
+        expect(KitError, ["0 to 2 pmos rows", "3"], getattr(crowded, view), kit, "crowded")
+        flag = Equalizer(sizes, nmos_rows=True)
+        expect(KitError, ["nmos rows", "True"], getattr(flag, view), kit, "flag")
 
 
 @pytest.mark.parametrize("kit_name", KITS)

@@ -123,7 +123,7 @@ def test_line_capacitance_against_charge(tmp_path):
         f"vvdd vdd 0 {vcc}", f"vup up 0 {(levels[0] + level) / 2}", f"vdown down 0 {(level + levels[2]) / 2}",
         f"vline line 0 pwl(0 {level} 1n {level} 2n {level + 0.01})",
         f"vpartner partner 0 pwl(0 {level} 1n {level} 2n {level - 0.01})",
-        *rows, "xequalize line partner 0 vdd 0 vdd equalizer_pmos",
+        *rows, "xequalize line partner 0 vdd 0 vdd equalizer_pair2",
         ".tran 1p 5n 0 5p",
         ".control", "run", "let drawn = -i(vline)", "meas tran charge integ drawn from=0.5n to=5n",
         "let returned = i(vpartner)", "meas tran partner integ returned from=0.5n to=5n",
@@ -163,7 +163,7 @@ def test_ngspice_failure(tmp_path):
     (tmp_path / "signoff" / "crrom_sg13g2.limits.toml").write_text((ROOT / "signoff" / "crrom_sg13g2.limits.toml")
                                                                     .read_text())
     for name in ("cell_pair_pmos_data1", "cell_pair_link_data1", "cell_pair_nmos_data1", "equalizer_pmos",
-                 "equalizer_nmos"):
+                 "equalizer_nmos", "equalizer_pair2", "equalizer_pair3"):
         (tmp_path / "build/sg13g2/extracted" / f"{name}.spice").write_text(f".subckt {name} A B\n")
     print("\nnetlists cut short after their first line")
     with pytest.raises(ModelError, match="ngspice failed"):

@@ -39,7 +39,7 @@ def expect_error(text: str, kit_name: str, *words: str) -> None:
 
 # Check built netlists
 
-@pytest.mark.parametrize("kit_name,cell_name", kit_cells())
+@pytest.mark.parametrize("kit_name,cell_name", kit_cells("cell_pair", "equalizer"))
 def test_built_netlist_devices_and_sizes(built, kit_name, cell_name):
     kit = get_kit(kit_name)
     primitive = cells(kit)[cell_name]
@@ -52,9 +52,7 @@ def test_built_netlist_devices_and_sizes(built, kit_name, cell_name):
         print(f"  {device.name} {device.model} w={device.width} l={device.length}")
 
     # Compare with the generator
-    pair = cell_name.startswith("cell_pair")
-    kinds = primitive.kinds if pair else [primitive.kind]
-    assert Counter(device.kind for device in devices) == Counter({kind: 2 if pair else 1 for kind in kinds})
+    assert Counter(device.kind for device in devices) == Counter(primitive.devices)
     assert {device.model for device in devices} <= {kit.nmos, kit.pmos}
     assert all(device.width == primitive.sizes.width for device in devices)
     assert all(device.length == primitive.sizes.length for device in devices)

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from birail.kits.base import ONE_THREAD
+
 DECK = Path(__file__).resolve().parents[1] / "benches" / "link.sp"
 LINE = 25e-15
 VOLTS = 1.8
@@ -49,7 +51,8 @@ def settle(tmp_path: Path, single: str, gate: str, swapped: bool = False) -> dic
         f"cgate2 gate2 0 {LINE}", f"cgate3 gate3 0 {LINE}",
         lines, ".end", ""]))
 
-    # Run it and read its figures
+    # Run it on one thread and read its figures
+    (tmp_path / ".spiceinit").write_text(ONE_THREAD + "\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (tmp_path / "settle.log").write_text(log)

@@ -29,7 +29,7 @@ def built_devices(built, kit_name: str, cell_name: str):
 
 # Check every built cell
 
-@pytest.mark.parametrize("kit_name,cell_name", kit_cells())
+@pytest.mark.parametrize("kit_name,cell_name", kit_cells("cell_pair", "equalizer"))
 def test_built_cell_keeps_data_rule(built, kit_name, cell_name):
     print(f"\n{kit_name} {cell_name}: device nets")
     devices = built_devices(built, kit_name, cell_name)
@@ -85,6 +85,21 @@ def test_altered_equalizer_fails(built, kit_name):
                                               source="VDD" if device.source == "BL" else device.source)], "BLB")
     expect_problem("equalizer_pmos", [replace(device, gate="EQ")], "gate")
     expect_problem("equalizer_nmos", [device], "0 nmos")
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_altered_inner_equalizer_fails(built, kit_name):
+    print(f"\n{kit_name}: altered copies of equalizer_pair2")
+    devices = built_devices(built, kit_name, "equalizer_pair2")
+    first, rest = devices[0], devices[1:]
+    other = "EQ" if first.gate == "EQB" else "EQB"
+    wrong_body = "VSS" if first.body == "VDD" else "VDD"
+
+    # Move one switch off the pair, onto the wrong gate and onto the wrong body
+    expect_problem("equalizer_pair2", [replace(first, source="VDD"), *rest], "not BL to BLB")
+    expect_problem("equalizer_pair2", [*rest, replace(first, gate=other)], "gate")
+    expect_problem("equalizer_pair2", [replace(first, body=wrong_body), *rest], "body")
+    expect_problem("equalizer_pair3", [], "no devices")
 
 
 def test_unknown_cell_name():

@@ -8,6 +8,11 @@ from typing import Any, Callable
 from decimal import Decimal
 from pathlib import Path
 
+# Hold ngspice to one thread
+# ngspice starts two OpenMP threads whatever OMP_NUM_THREADS holds, unless its
+# start-up file sets num_threads.
+ONE_THREAD = "set num_threads=1"
+
 
 class KitError(ValueError):
     """A kit, a rule or a layer that does not exist."""
@@ -98,14 +103,14 @@ class Kit:
         return [f".lib {library} {self.model_section.format(process=process)}"]
 
     def spice_init(self) -> list[str]:
-        """The .spiceinit lines that load the kit's compiled models, if it has any."""
+        """The .spiceinit lines of a run on one thread, with the kit's compiled models if it has any."""
         if not self.osdi:
-            return []
+            return [ONE_THREAD]
         folder = self.pdk_root / self.osdi
         files = sorted(folder.glob("*.osdi"))
         if not files:
             raise KitError(f"kit {self.name} has no compiled models in {folder}")
-        return [f"osdi '{path}'" for path in files]
+        return [ONE_THREAD, *(f"osdi '{path}'" for path in files)]
 
     @property
     def pdk_root(self) -> Path:

@@ -1,6 +1,7 @@
 """Column layout of cell pairs and equalizers."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -34,8 +35,10 @@ class Row:
     contact_pad: db.DBox
     diffusion: list[db.DBox] = field(default_factory=list)
     metal_bottom: float = 0.0
+    metal_top: float = 0.0
     diffusion_bottom: float = 0.0
     diffusion_top: float = 0.0
+    gate: db.DBox | None = None
 
 
 def plan_columns(drawer: Drawer, kind: str, width: float, length: float) -> Columns:
@@ -65,10 +68,13 @@ def plan_columns(drawer: Drawer, kind: str, width: float, length: float) -> Colu
 
 
 def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: float, length: float,
-             gate_y: float, role: str, data: int | None = None) -> Row:
+             gate_y: float, role: str, data: int | None = None, both_columns: bool = False,
+             contact: bool = True) -> Row:
     """Draw one row of devices, their stubs to the bit lines and the gate strip.
 
-    An equalizer row holds device A alone, across the two lines.
+    An equalizer row holds device A alone across the two lines, or devices
+    A and B side by side. A row drawn without its contact leaves its gate
+    for a row above to reach, and has no strip.
     """
     rule = drawer.kit.rule
     via_half = rule("via1_size") / 2
@@ -77,18 +83,21 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
     # Draw the devices
     device_a = drawer.mos(cell, kind, width, length, columns.device_a, gate_y)
     devices = [device_a]
-    if role == "pair":
+    if role == "pair" or both_columns:
         devices.append(drawer.mos(cell, kind, width, length, columns.device_b, gate_y))
     lower_y = device_a.source.center().y
     upper_y = device_a.drain.center().y
 
     # Run each stub under both bit lines, so that data 1 and data 0 differ in via1 alone.
     stub_half = max(device_a.drain.height() / 2, via_half + rule("metal1_enclose_via1"))
-    upper_stub = db.DBox(device_a.drain.left, upper_y - stub_half,
-                         columns.bit_line_bar + metal1_pad, upper_y + stub_half)
+    upper_right = devices[1].drain.right if role != "pair" and both_columns else columns.bit_line_bar + metal1_pad
+    upper_stub = db.DBox(device_a.drain.left, upper_y - stub_half, upper_right, upper_y + stub_half)
     drawer.metal(cell, 1, upper_stub)
     if role == "pair":
         lower_stub = db.DBox(columns.bit_line - metal1_pad, lower_y - stub_half,
+                             devices[1].source.right, lower_y + stub_half)
+    elif both_columns:
+        lower_stub = db.DBox(device_a.source.left, lower_y - stub_half,
                              devices[1].source.right, lower_y + stub_half)
     else:
         lower_stub = db.DBox(device_a.source.left, lower_y - stub_half,
@@ -117,6 +126,14 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
     last_gate = devices[-1].gate
     drawer.poly(cell, db.DBox(device_a.gate.right - poly_width, device_a.gate.bottom,
                               max(last_gate.left + poly_width, columns.middle + poly_width / 2), device_a.gate.top))
+    diffusion = [device.diffusion for device in devices]
+    metal_bottom = min(lower_stub.bottom, device_a.source.bottom)
+    metal_top = max(upper_stub.top, device_a.drain.top)
+    if not contact:
+        return Row(lower=lower_y, upper=upper_y, strip=db.DBox(), contact_pad=db.DBox(), diffusion=diffusion,
+                   metal_bottom=metal_bottom, metal_top=metal_top,
+                   diffusion_bottom=min(box.bottom for box in diffusion),
+                   diffusion_top=max(box.top for box in diffusion), gate=device_a.gate)
     trial_drawer = type(drawer)(drawer.kit, db.Layout())
     _, contact_metal = trial_drawer.poly_contact(trial_drawer.layout.create_cell("trial"), 0.0, 0.0)
     contact_y = drawer.kit.snap(upper_stub.top + rule("metal1_space") - contact_metal.bottom)
@@ -126,17 +143,24 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
     strip = drawer.metal(cell, 1, db.DBox(0.0, contact_y + contact_metal.bottom,
                                           columns.right, contact_y + contact_metal.top))
 
-    diffusion = [device.diffusion for device in devices]
-    metal_bottom = min(lower_stub.bottom, device_a.source.bottom)
     return Row(lower=lower_y, upper=upper_y, strip=strip, contact_pad=contact_pad, diffusion=diffusion,
-               metal_bottom=metal_bottom,
+               metal_bottom=metal_bottom, metal_top=metal_top,
                diffusion_bottom=min(box.bottom for box in diffusion),
-               diffusion_top=max(box.top for box in diffusion))
+               diffusion_top=max(box.top for box in diffusion), gate=device_a.gate)
 
 
 def trial_row(drawer: Drawer, columns: Columns, kind: str, width: float, length: float,
-              role: str, data: int | None = None) -> Row:
+              role: str, data: int | None = None, both_columns: bool = False) -> Row:
     """Draw a row at gate height zero in a scratch layout, to learn its extents."""
     trial_drawer = type(drawer)(drawer.kit, db.Layout())
     return draw_row(trial_drawer, trial_drawer.layout.create_cell("trial"), columns, kind, width, length,
-                    0.0, role, data)
+                    0.0, role, data, both_columns)
+
+
+def row_pitch(drawer: Drawer, trial: Row) -> float:
+    """Least distance between the gates of two rows stacked in one slot."""
+    rule = drawer.kit.rule
+    least = max(trial.diffusion_top - trial.diffusion_bottom + rule("diff_space"),
+                trial.metal_top - trial.metal_bottom + rule("metal1_space"))
+    grid = drawer.kit.grid
+    return round(math.ceil(least / grid - 1e-9) * grid, 6)

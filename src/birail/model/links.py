@@ -85,7 +85,8 @@ def netlist_files(kit_name: str, pairs: int, view: str, root: Path = ROOT) -> li
     folder = {"extracted": "extracted", "schematic": "spice"}.get(view)
     if folder is None:
         raise ModelError(f"view '{view}' is neither extracted nor schematic")
-    names = sorted({f"cell_pair_{kind}_data1" for kind in pair_kinds(pairs)} | {"equalizer_pmos", "equalizer_nmos"})
+    names = sorted({f"cell_pair_{kind}_data1" for kind in pair_kinds(pairs)}
+                   | {equalizer(pair, pairs) for pair in range(1, pairs + 1)})
     files = [root / "build" / kit_name / folder / f"{name}.spice" for name in names]
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
@@ -94,7 +95,13 @@ def netlist_files(kit_name: str, pairs: int, view: str, root: Path = ROOT) -> li
 
 
 def equalizer(pair: int, pairs: int) -> str:
-    return "equalizer_pmos" if pair <= pairs // 2 else "equalizer_nmos"
+    """The equalizer cell of a pair; the two pairs beside the middle link have their own."""
+    half = pairs // 2
+    if pair == half:
+        return "equalizer_pair2"
+    if pair == half + 1:
+        return "equalizer_pair3"
+    return "equalizer_pmos" if pair < half else "equalizer_nmos"
 
 
 def deck(kit_name: str, corner: Corner, levels, ends, view: str, root: Path = ROOT, rows: int = ROWS,

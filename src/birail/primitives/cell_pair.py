@@ -39,6 +39,11 @@ class CellPair:
         return ["nmos", "pmos"] if self.kind == "link" else [self.kind]
 
     @property
+    def devices(self) -> list[str]:
+        """The kind of every device, one entry a device."""
+        return [kind for kind in self.kinds for _ in ("a", "b")]
+
+    @property
     def ports(self) -> list[str]:
         return ["BL", "BLB", "UP", "DN", "WL", "WLB", "VSS", "VDD"]
 
@@ -56,9 +61,12 @@ class CellPair:
                      name=f"b{suffix}")
         return cell
 
-    def layout(self, kit: Kit, name: str) -> db.Layout:
+    def draw(self, kit: Kit, drawer, name: str) -> db.Cell:
         self.check(kit)
+        return draw_bit_line_cell(drawer, name, "pair", GATES, self.kinds, self.sizes.width, self.sizes.length,
+                                  self.data)
+
+    def layout(self, kit: Kit, name: str) -> db.Layout:
         layout = db.Layout()
-        drawer = drawer_for(kit, layout)
-        draw_bit_line_cell(drawer, name, "pair", GATES, self.kinds, self.sizes.width, self.sizes.length, self.data)
+        self.draw(kit, drawer_for(kit, layout), name)
         return layout

@@ -11,19 +11,49 @@ from ..layout.assembly import draw_bit_line_cell
 from .common import Sizes, body_net, drawer_for, module
 
 GATES = {"nmos": "EQ", "pmos": "EQB"}
+COLUMNS = ("a", "b")
 
 
 @dataclass(frozen=True)
 class Equalizer:
-    """One switch across a bit-line pair, on the pair's pitch."""
+    """Switches across a bit-line pair, on the pair's pitch.
 
-    kind: str
+    Each device row holds one switch in column A, or two side by side when
+    both columns are used. Every equalizer of a kit is drawn with the same
+    slots, so that the equalizer row abuts without new wiring.
+    """
+
     sizes: Sizes
+    nmos_rows: int = 0
+    pmos_rows: int = 0
+    both_columns: bool = False
+    slots: tuple[int, int] = (1, 1)
+
+    @property
+    def rows(self) -> dict[str, int]:
+        return {"nmos": self.nmos_rows, "pmos": self.pmos_rows}
+
+    @property
+    def kinds(self) -> list[str]:
+        return [kind for kind, count in self.rows.items() if count]
+
+    @property
+    def devices(self) -> list[str]:
+        """The kind of every device, one entry a device."""
+        return [kind for kind, count in self.rows.items() for _ in range(count * self.columns)]
+
+    @property
+    def columns(self) -> int:
+        return 2 if self.both_columns else 1
 
     def check(self, kit: Kit) -> None:
-        if self.kind not in GATES:
-            raise KitError(f"equalizer kind '{self.kind}' is not nmos or pmos")
-        self.sizes.check(kit, self.kind)
+        for kind, count, slot in (("nmos", self.nmos_rows, self.slots[0]), ("pmos", self.pmos_rows, self.slots[1])):
+            if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= slot:
+                raise KitError(f"an equalizer holds 0 to {slot} {kind} rows, got {count!r}")
+        if not self.kinds:
+            raise KitError("an equalizer needs at least one device row")
+        for kind in self.kinds:
+            self.sizes.check(kit, kind)
 
     @property
     def ports(self) -> list[str]:
@@ -32,15 +62,25 @@ class Equalizer:
     def schematic(self, kit: Kit, name: str) -> h.Module:
         self.check(kit)
         cell = module(name, self.ports)
-        gate = getattr(cell, GATES[self.kind])
-        body = getattr(cell, body_net(self.kind))
-        cell.add(kit.mos(self.kind, self.sizes.width, self.sizes.length)(d=cell.BL, g=gate, s=cell.BLB, b=body),
-                 name="a")
+        single = len(self.devices) == 1
+        for kind in self.kinds:
+            gate = getattr(cell, GATES[kind])
+            body = getattr(cell, body_net(kind))
+            for row in range(self.rows[kind]):
+                for column in COLUMNS[:self.columns]:
+                    device = kit.mos(kind, self.sizes.width, self.sizes.length)
+                    cell.add(device(d=cell.BL, g=gate, s=cell.BLB, b=body),
+                             name="a" if single else f"{kind[0]}{row}{column}")
         return cell
 
-    def layout(self, kit: Kit, name: str) -> db.Layout:
+    def draw(self, kit: Kit, drawer, name: str) -> db.Cell:
         self.check(kit)
+        return draw_bit_line_cell(drawer, name, "equalizer", GATES, self.kinds, self.sizes.width,
+                                  self.sizes.length, rows=self.rows,
+                                  slots={"nmos": self.slots[0], "pmos": self.slots[1]},
+                                  both_columns=self.both_columns)
+
+    def layout(self, kit: Kit, name: str) -> db.Layout:
         layout = db.Layout()
-        drawer = drawer_for(kit, layout)
-        draw_bit_line_cell(drawer, name, "equalizer", GATES, [self.kind], self.sizes.width, self.sizes.length)
+        self.draw(kit, drawer_for(kit, layout), name)
         return layout

@@ -2,7 +2,7 @@
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from decimal import Decimal
 from pathlib import Path
 
@@ -108,23 +108,7 @@ def join_cards(text: str, source: str) -> list[tuple[int, list[str]]]:
 def read_instance(text: str, kit: Kit, where: str, subcircuit: str, defined: set[str]) -> Device | None:
     """The transistor of one instance statement, or None for a subcircuit of the same netlist."""
     kinds = {kit.nmos.lower(): "nmos", kit.pmos.lower(): "pmos"}
-
-    # Split terminals and model from parameters
-    first = PARAMETER.search(text)
-    head = text if first is None else text[:first.start()]
-    tail = "" if first is None else text[first.start():]
-    parameters: dict[str, str] = {}
-    position = 0
-    while position < len(tail):
-        match = PARAMETER.match(tail, position)
-        if match is None:
-            raise NetlistError(f"{where}: cannot parse parameters '{tail[position:]}'")
-        parameters[match.group(1).lower()] = match.group(2).strip("'\"{}")
-        position = match.end()
-    words = head.split()
-    if len(words) < 3:
-        raise NetlistError(f"{where}: cannot parse '{text}'; an instance needs a name, terminals and a model")
-    name, terminals, model = words[0], words[1:-1], words[-1]
+    name, terminals, model, parameters = split_instance(text, where)
 
     # Match the kit's models
     if model.lower() in defined:
@@ -144,6 +128,88 @@ def read_instance(text: str, kit: Kit, where: str, subcircuit: str, defined: set
     drain, gate, source, body = terminals
     return Device(subcircuit=subcircuit, name=name, model=model, kind=kind, width=width, length=length,
                   drain=drain, gate=gate, source=source, body=body)
+
+
+def split_instance(text: str, where: str) -> tuple[str, list[str], str, dict[str, str]]:
+    """Name, terminals, model and parameters of one instance statement."""
+    first = PARAMETER.search(text)
+    head = text if first is None else text[:first.start()]
+    tail = "" if first is None else text[first.start():]
+    parameters: dict[str, str] = {}
+    position = 0
+    while position < len(tail):
+        match = PARAMETER.match(tail, position)
+        if match is None:
+            raise NetlistError(f"{where}: cannot parse parameters '{tail[position:]}'")
+        parameters[match.group(1).lower()] = match.group(2).strip("'\"{}")
+        position = match.end()
+    words = head.split()
+    if len(words) < 3:
+        raise NetlistError(f"{where}: cannot parse '{text}'; an instance needs a name, terminals and a model")
+    return words[0], words[1:-1], words[-1], parameters
+
+
+def flatten_netlist(text: str, kit: Kit, top: str, source: str = "netlist",
+                    parasitics: bool = False) -> list[Device]:
+    """The transistors of one subcircuit with every own subcircuit expanded.
+
+    A device inside an instance gets the instance path in its name, and an
+    inner net that is no port gets it too. With parasitics, capacitors and
+    resistors are passed over, as in an extracted netlist.
+    """
+    cards = join_cards(text, source)
+    bodies: dict[str, tuple[list[str], list[tuple[int, list[str]]]]] = {}
+    current = None
+    for line, words in cards:
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"{source} line {line}: .subckt without a name")
+            current = words[1].lower()
+            bodies[current] = (words[2:], [])
+        elif keyword in (".ends", ".end"):
+            current = None
+        elif current is None:
+            raise NetlistError(f"{source} line {line}: '{' '.join(words)}' lies outside every subcircuit")
+        else:
+            bodies[current][1].append((line, words))
+    if top.lower() not in bodies:
+        raise NetlistError(f"{source} has no subcircuit {top}; it has {', '.join(sorted(bodies)) or 'none'}")
+
+    devices: list[Device] = []
+
+    def expand(name: str, nets: dict[str, str], path: str, depth: int) -> None:
+        if depth > 20:
+            raise NetlistError(f"{source}: subcircuit {name} nests more than 20 deep")
+        for line, words in bodies[name][1]:
+            where = f"{source} line {line}"
+            keyword = words[0].lower()
+            if parasitics and keyword[0] in "cr":
+                continue
+            if keyword[0] not in "xm":
+                raise NetlistError(f"{where}: cannot parse '{' '.join(words)}'")
+            instance, terminals, model, _ = split_instance(" ".join(words), where)
+            outer = [nets.get(net, f"{path}{net}") for net in terminals]
+
+            # Expand own subcircuits
+            if model.lower() in bodies:
+                ports = bodies[model.lower()][0]
+                if len(ports) != len(terminals):
+                    raise NetlistError(f"{where}: {instance} gives {len(terminals)} nets to {model}, "
+                                       f"which has {len(ports)} ports")
+                expand(model.lower(), dict(zip(ports, outer)), f"{path}{instance}/", depth + 1)
+                continue
+
+            # Read devices
+            device = read_instance(" ".join(words), kit, where, name, set())
+            drain, gate, device_source, body = outer
+            devices.append(replace(device, name=f"{path}{instance}", drain=drain, gate=gate, source=device_source,
+                                   body=body))
+
+    expand(top.lower(), {port: port for port in bodies[top.lower()][0]}, "", 0)
+    if not devices:
+        raise NetlistError(f"{source}: subcircuit {top} holds no transistors")
+    return devices
 
 
 def read_size(parameters: dict[str, str], key: str, kit: Kit, where: str, name: str) -> float:
@@ -171,7 +237,7 @@ def check_range(value: float, least: float, greatest: float, what: str, kit: Kit
 # Name the nets of the data rule
 GATE_NETS = {"cell_pair": {"nmos": "WL", "pmos": "WLB"}, "equalizer": {"nmos": "EQ", "pmos": "EQB"}}
 BODY_NETS = {"nmos": "VSS", "pmos": "VDD"}
-CELL_NAME = re.compile(r"(cell_pair)_(nmos|pmos|link)_data([01])|(equalizer)_(nmos|pmos)")
+CELL_NAME = re.compile(r"(cell_pair)_(nmos|pmos|link)_data([01])|(equalizer)_(nmos|pmos|pair\d+)")
 
 
 def wiring_problems(cell_name: str, devices: list[Device]) -> list[str]:
@@ -180,7 +246,9 @@ def wiring_problems(cell_name: str, devices: list[Device]) -> list[str]:
     In a cell pair, the device on UP joins the high line and the device on
     DN the low line, where data 1 makes BL the high line and data 0 BLB. A
     link cell pair has one device of each kind on each link node. An
-    equalizer's one device lies across BL and BLB.
+    equalizer's one device lies across BL and BLB. An inner pair's
+    equalizer may hold any number of devices of either kind, each across
+    BL and BLB.
     """
     match = CELL_NAME.fullmatch(cell_name)
     if match is None:
@@ -193,9 +261,11 @@ def wiring_problems(cell_name: str, devices: list[Device]) -> list[str]:
         kinds = ["nmos", "pmos"] if kind == "link" else [kind]
         high, low = ("BL", "BLB") if data == 1 else ("BLB", "BL")
         expected = [(each, link, line) for each in kinds for link, line in (("UP", high), ("DN", low))]
-    else:
+    elif match.group(5) in ("nmos", "pmos"):
         role, kind = match.group(4), match.group(5)
         expected = [(kind, "BLB", "BL")]
+    else:
+        return switch_problems(devices)
 
     # Match devices to what is expected
     unmatched = list(devices)
@@ -216,4 +286,18 @@ def wiring_problems(cell_name: str, devices: list[Device]) -> list[str]:
     for device in unmatched:
         problems.append(f"{device.name} ({device.kind}) joins {', '.join(sorted(device.channel))}, "
                         "which the data rule does not place")
+    return problems
+
+
+def switch_problems(devices: list[Device]) -> list[str]:
+    """How the devices of an inner pair's equalizer depart from switches across BL and BLB."""
+    problems = [] if devices else ["no devices"]
+    for device in devices:
+        if device.channel != {"BL", "BLB"}:
+            problems.append(f"{device.name} joins {', '.join(sorted(device.channel))}, not BL to BLB")
+        if device.gate != GATE_NETS["equalizer"][device.kind]:
+            problems.append(f"{device.name} has its gate on {device.gate}, not on "
+                            f"{GATE_NETS['equalizer'][device.kind]}")
+        if device.body != BODY_NETS[device.kind]:
+            problems.append(f"{device.name} has its body on {device.body}, not on {BODY_NETS[device.kind]}")
     return problems
