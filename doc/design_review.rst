@@ -321,9 +321,13 @@ two reports were checked, so the class is still open to a later review.
        CI, ``tests/test_settle.py`` runs the bench's own settling measure on
        ideal resistors against (R C / 2) ln 50.
 
-       Planned. The multiplexer and equalize devices of pairs 2 and 3 come in
-       build steps 1 and 3 and stay open as ``plan:bench:equalize``,
-       ``plan:cell:*/equalizer_*`` and ``plan:bench:transfer``.
+       The equalize bench sized the equalizers of pairs 2 and 3 at ss_cold
+       on both kits. On SKY130 pair 2 needs four PMOS and two NMOS switches,
+       and one switch does for the other inner pairs. CI runs the bench on the
+       extracted cells at ss_cold.
+
+       Planned. The multiplexer devices of pairs 2 and 3 come in build step 3
+       and stay open as ``plan:bench:transfer``.
 
 After the first landing
 -----------------------
@@ -380,11 +384,17 @@ on both kits. Cases S1 to S3 come from a second reading of the design.
      - The equalizers of the inner pairs are cells of their own, sized at
        ss_cold to leave less than 5 mV after 10 ns of equalize (section
        "Array").
-     - Planned. The equalize bench at ss_cold sizes them, and the read
-       benches show the result. The inner pairs' equalizers belong to the
-       equalize switches of build step 1, which stay open for them, and the
-       read benches come in build step 5. They stay open as
-       ``plan:bench:equalize`` and ``plan:cell:*/equalizer_*``.
+     - Partly covered. ``equalizer_pair2`` and ``equalizer_pair3`` are signed
+       off on both kits, sized from the equalize bench
+       (``benches/equalize.sp``, ``make equalize-bench``). On the extracted
+       cells at ss_cold the largest residue after 10 ns is 0.011 mV on SKY130
+       and 0.31 mV on SG13G2, from the run at commit c184684 that the README
+       gives. In CI, ``tests/test_equalize.py`` runs the bench on the
+       extracted cells of both kits at ss_cold and holds every residue under
+       5 mV, and compares the time constant of SKY130 pair 2 with R C / 2.
+
+       Planned. The read benches show the residue under checkerboard content
+       in build step 5, and stay open as ``crrom_*:spec:differential_*``.
    * - R4, heavier lines on the link-cell pairs
      - At tt on SKY130 the probe's steady splits were 522, 402, 396 and
        480 mV for pairs 1 to 4, where a model of equal lines gives one split
@@ -415,7 +425,7 @@ on both kits. Cases S1 to S3 come from a second reading of the design.
      - An array tile signed off whole, a wiring test against the data rule,
        cases just past each limit, and removal of the label test (section
        "Primitives").
-     - Partly covered. In CI, ``tests/test_wiring.py`` checks every built
+     - Covered. In CI, ``tests/test_wiring.py`` checks every built
        cell-pair netlist against the data rule and each equalizer across BL
        and BLB. ``tests/test_sizes.py`` checks cases just past and just inside
        each minimum width and length, NMOS and PMOS, on both kits, and the
@@ -427,11 +437,17 @@ on both kits. Cases S1 to S3 come from a second reading of the design.
        label test is removed, since the LVS of signoff reports a missing pin
        or a label off its metal.
 
-       Planned. ``array_tile`` signed off whole is what catches a narrowed
-       poly margin at the cell edge. It belongs to step 2 of the
-       specification's build order and stays open as
-       ``plan:cell:*/array_tile``. The random draw of a longer SKY130 gate
-       poly stays open as ``plan:draw:poly_endcap``.
+       ``array_tile``, two rows and the equalizer row of four pairs with
+       mixed data, is signed off whole in CI on both kits. The
+       ``narrowed_poly_margin`` fault moves device A of every cell 0.05 um
+       toward the cell edge, and DRC of ``array_tile`` must fail on both
+       kits. The random draw of a SKY130 gate poly 0.42 um longer on one side
+       widens the cells, so DRC and LVS of the tile pass with it.
+       ``tests/test_template.py`` therefore checks every built cell's poly and
+       diffusion against half their spacing at the left and right edges, and
+       every gate's endcap toward the nearer edge against the kit's endcap
+       rule. The ``long_gate_endcap`` fault plants that draw on SKY130, and
+       the test must fail.
    * - R7, wrong name for the review table
      - The specification names the review table ``doc/design_review.rst``,
        and the design had named another file.

@@ -2,7 +2,7 @@
 
 birail-rom-primitives is a Python library of layout primitives for a charge-recycling ROM (CR-ROM) read path, drawn for SKY130 and for IHP SG13G2 from one source. A CR-ROM reads each bit as the sign of a small differential on a pair of bit lines, and stacks several pairs between the supply and ground so that the charge taken from the supply is used once by every pair on its way down (A Low Power Charge-Recycling ROM Architecture, section 2.1). The library is meant for coefficient ROMs in ultra-low-power sensor chips.
 
-So far the library holds the cells that the array is tiled from and the ladder model of the group. The sense amplifiers, multiplexers, timer and the 16-row group are still to come, as `signoff/pending` lists.
+So far the library holds the cells that the array is tiled from, an array tile that proves they abut, and the ladder model of the group. The sense amplifiers, multiplexers, timer and the 16-row group are still to come, as `signoff/pending` lists.
 
 ## Set-up
 
@@ -13,39 +13,45 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command
 | `make` | builds the layout (GDS) and the schematic (SPICE) of every signed-off cell on both kits into `build/sky130/` and `build/sg13g2/` |
 | `make test` | runs the pytest tests and `signoff run` on both kits' configurations |
 
-`make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench` runs the link bench described below.
+`make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench` and `make equalize-bench` run the link bench and the equalize bench described below.
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command of this machine, run on `signoff/crrom_sky130.toml` and `signoff/crrom_sg13g2.toml`. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. Anything that is not built or not met yet stands in `signoff/pending`, which CI prints.
 
-Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eight cells, every planted fault below is caught, and the open items are the specification's rows of the blocks that are not built yet, as listed in `signoff/pending`.
+Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eleven cells, every planted fault below is caught, and the open items are the specification's rows of the blocks that are not built yet, as listed in `signoff/pending`.
 
 ### Planted faults
 
-signoff's faults check applies each patch of `tests/faults/` to a copy of the project and runs the named test there. The test must pass on a clean copy and fail on the patched one.
+signoff's faults check applies each patch of `tests/faults/` to a copy of the project, rebuilds what the patch touches, and runs the named test or check there. The test or check must pass on a clean copy and fail on the patched one.
 
-| fault | what the patch does | test that must fail | kits |
+| fault | what the patch does | test or check that must fail | kits |
 |---|---|---|---|
 | `loosened_size_limit` | lets widths and lengths 0.1 um under the kit minimums through the size check | `tests/test_sizes.py` | both |
 | `swapped_data_rule` | makes BLB the high line of data 1 in both the schematic and the layout generator, so that LVS still passes | `tests/test_wiring.py` | both |
 | `no_pcell_guard` | takes whatever the transistor PCell draws, also a device without contacts | `tests/test_sizes.py` | SG13G2 |
+| `rewired_cell` | draws the `cell_pair_pmos_data1` of the tile's row 0 with data 0 in the layout only | LVS of `array_tile` | both |
+| `rewired_link_cell` | draws the `cell_pair_link_data1` of the tile's row 0 with data 0 in the layout only | LVS of `array_tile` | both |
+| `narrowed_poly_margin` | moves device A of every bit-line cell 0.05 um toward the cell's left edge | DRC of `array_tile` | both |
+| `long_gate_endcap` | runs every gate poly 0.42 um further past its diffusion on the left, which widens the cells and still passes DRC and LVS | `tests/test_template.py` | SKY130 |
+
+The two rewired faults must also fail the words row of their pattern. That part waits for the 16-row group and stays in `signoff/pending`.
 
 ### Flow time
 
 The specification gives a whole CI run 60 minutes. A CI machine may have only 2 cores, so the design plans for `make test` to stay under 100 core-minutes, which leaves the rest of the 120 for the install and for a slower machine. `.ci/run` prints its elapsed time as its last line, and `make test` prints the name and result of each test.
 
-The times below come from `signoff run` at commit f3d4f73, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it, and the whole run is the wall time of the command.
+The times below come from `signoff run` at commit c184684, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it, and the whole run is the wall time of the command.
 
 | check | SKY130, 8 cores | SKY130, 2 cores | SG13G2, 8 cores | SG13G2, 2 cores |
 |---|---|---|---|---|
 | lock | 0 s | 0 s | 0 s | 0 s |
-| drc | 4 s | 4 s | 8 s | 10 s |
-| lvs | 1 s | 3 s | 1 s | 3 s |
-| pex | 1 s | 3 s | 1 s | 3 s |
+| drc | 3 s | 4 s | 5 s | 10 s |
+| lvs | 1 s | 4 s | 1 s | 4 s |
+| pex | 1 s | 4 s | 1 s | 4 s |
 | spec | 0 s | 0 s | 0 s | 0 s |
-| faults | 11 s | 10 s | 13 s | 19 s |
-| whole run | 15.7 s | 15.8 s | 21.6 s | 30.4 s |
+| faults | 13 s | 24 s | 19 s | 32 s |
+| whole run | 16.7 s | 28.7 s | 24.4 s | 42.8 s |
 
 A clean clone of commit 99d4a2e ran `.ci/run` in 168 s on 8 cores and in 165 s held to 2 cores. The pytest tests took 75 s of that on 8 cores and 69 s on 2, and most of the rest went to installing the virtual environment. Of the tests, `tests/test_model_kit.py` takes longest, 52 s on its own at commit 79dfab4, since it runs the model on both kits' transistor models.
 
@@ -58,8 +64,11 @@ Every cell comes from a parameterised generator in `src/birail/primitives/`. One
 | `cell_pair_nmos_data1`, `cell_pair_nmos_data0` | two NMOS cell devices on WL |
 | `cell_pair_pmos_data1`, `cell_pair_pmos_data0` | two PMOS cell devices on WLB |
 | `cell_pair_link_data1`, `cell_pair_link_data0` | two transmission gates on WL and WLB, for the pairs next to VCC/2 |
-| `equalizer_nmos` | one NMOS switch across the pair, on EQ |
-| `equalizer_pmos` | one PMOS switch across the pair, on EQB |
+| `equalizer_nmos` | one NMOS switch across the pair, on EQ, for pair 4 |
+| `equalizer_pmos` | one PMOS switch across the pair, on EQB, for pair 1 |
+| `equalizer_pair2` | the switches of pair 2, sized from the equalize bench |
+| `equalizer_pair3` | the switches of pair 3, sized from the equalize bench |
+| `array_tile` | two rows of four cell pairs with mixed data and the equalizer row, signed off whole |
 
 In a cell pair, device A joins the pair's high line to the link node above (UP) and device B joins the low line to the link node below (DN). For data 1 the high line is BL, and for data 0 it is BLB. The two data versions differ only in via1. `tests/test_wiring.py` holds every built netlist to this rule, and `tests/test_data_layer.py` holds the two layouts of each pair to a difference in via1 alone.
 
@@ -67,6 +76,13 @@ In a cell pair, device A joins the pair's high line to the link node above (UP) 
 |---|---|---|
 | cell devices | 0.84 / 0.15 | 0.60 / 0.13 |
 | equalize switch | 0.84 / 0.15 | 0.60 / 0.13 |
+
+The inner pairs sit near VCC/2, where a switch has little gate drive. Their equalizers put several switches of the size above in parallel where the equalize bench asks for it.
+
+| cell | SKY130 | SG13G2 |
+|---|---|---|
+| `equalizer_pair2` | four PMOS and two NMOS switches | one PMOS switch |
+| `equalizer_pair3` | one NMOS switch | one NMOS switch |
 
 ### Ports
 
@@ -82,6 +98,28 @@ In a cell pair, device A joins the pair's high line to the link node above (UP) 
 ### Row template
 
 Every cell is drawn on the same row template, so that the cells of one array row abut without new wiring. From the bottom, a cell holds the substrate tap with the VSS rail, the NMOS slot with its gate strip, the PMOS slot in the n-well with its gate strip, and the well tap with the VDD rail. A slot without devices still carries its gate strip and the well. The bit lines run over the whole height, and UP and DN leave the cell at the same height on both sides. Mirror every other row about its rail, so that VSS meets VSS and VDD meets VDD.
+
+A slot can stack several device rows under one gate strip, with a poly spine between the bit lines joining their gates. Rows fill a slot from the top. Every equalizer of a kit is drawn with the same slots, so that the equalizer row abuts whatever each pair's equalizer holds. On SKY130 the equalizer row's PMOS slot has room for two device rows, which makes that row 0.99 um taller than a row of cell pairs (4.555 um against 3.565 um).
+
+`tests/test_template.py` reads every built cell back and checks the two edges that abutment relies on. No poly or diffusion may come nearer to the left or right edge than half its spacing rule, and no gate may run past its diffusion toward the nearer edge by more than the kit's endcap rule.
+
+## Array tile
+
+The array tile shows that the cells abut into an array that passes DRC and LVS. Row 0 lies at the bottom. Row 1 lies above it, mirrored so that the two rows share the VDD rail, and the equalizer row stands on row 1's VSS rail. Pair 1 is built from `cell_pair_pmos`, pairs 2 and 3 from `cell_pair_link` and pair 4 from `cell_pair_nmos`. Row 0 holds the word 0101 and row 1 holds 1010, with bit k on pair k + 1, so each cell differs from the cells beside and above it. The equalizers are `equalizer_pmos`, `equalizer_pair2`, `equalizer_pair3` and `equalizer_nmos` from pair 1 to pair 4.
+
+Second-metal straps outside the cells tie the ladder's ends as the group will. VBL runs down the left edge over the UP ends of pair 1, VSS down the right edge over the DN ends of pair 4 with a via to each VSS rail, and VDD further left with a via to each VDD rail. The generator flattens the tile and labels its ports in the top cell.
+
+| port | layer | meaning |
+|---|---|---|
+| BL1, BLB1 to BL4, BLB4 | second metal, vertical | the bit lines of pairs 1 to 4 |
+| VBL | second metal, left strap | the link above pair 1 in both rows |
+| ROW0_LINK1 to ROW0_LINK3, ROW1_LINK1 to ROW1_LINK3 | second metal | the link nodes between the pairs of each row |
+| WL0, WLB0, WL1, WLB1 | first metal, horizontal | the word lines of rows 0 and 1 |
+| EQ, EQB | first metal, horizontal | the equalize lines |
+| VSS | second metal, right strap | ground, substrate, and the link below pair 4 |
+| VDD | second metal, far left strap | n-well taps |
+
+`tests/test_tile.py` flattens the built schematic and reads the extracted netlist that `make extracted` writes, and checks in both that every device of every cell joins the lines and links that the two words call for, on the right gate and body and at the right size.
 
 ## Layout on each kit
 
@@ -101,6 +139,36 @@ These times in ns come from `make link-bench` at commit f3d4f73.
 | SG13G2 | transmission gate | 1.36 | 1.49 | 30.4 | 31.8 |
 
 The transmission gate is five to six times faster than the single device on SKY130 at ss_cold, and about 1.6 times faster on SG13G2. At the present device sizes it still takes 30 to 61 ns at ss_cold to settle to 1%, which is longer than the specification's access limit of 20 ns. The block's charge-sharing delay and the sizing of the link cells have to be set against that.
+
+## Equalize bench
+
+The equalize bench starts a pair of lines loaded by 16 rows a quarter of VCC apart about the pair's level and gives what the pair's equalizer leaves across it 10 ns after EQ is asserted. The design asks for less than 5 mV at ss_cold on pairs 2 and 3. It also gives the time constant of the tail of each pair's decay. `doc/equalize-bench.md` describes the bench, and `make equalize-bench` runs it. In CI, `tests/test_equalize.py` runs it on the extracted cells of both kits at ss_cold and holds every residue under 5 mV.
+
+These figures come from `make equalize-bench` at commit c184684. A residue is the larger of the two start directions, and a residue under 0.00005 mV prints as 0.0000.
+
+| kit | corner | view | pair 2 residue (mV) | pair 3 residue (mV) | pair 2 time constant (ns) | pair 3 time constant (ns) |
+|---|---|---|---|---|---|---|
+| SKY130 | tt | schematic | 0.0000 | 0.0000 | 0.040 | 0.030 |
+| SKY130 | tt | extracted | 0.0000 | 0.0000 | 0.116 | 0.094 |
+| SKY130 | ss_cold | schematic | 0.0000 | 0.0000 | 0.335 | 0.088 |
+| SKY130 | ss_cold | extracted | 0.0107 | 0.0000 | 1.005 | 0.263 |
+| SG13G2 | tt | schematic | 0.0000 | 0.0000 | 0.095 | 0.052 |
+| SG13G2 | tt | extracted | 0.0000 | 0.0000 | 0.389 | 0.216 |
+| SG13G2 | ss_cold | schematic | 0.0000 | 0.0000 | 0.375 | 0.214 |
+| SG13G2 | ss_cold | extracted | 0.3052 | 0.0028 | 1.524 | 0.879 |
+
+The extracted time constants are about three times those of the schematic, since the extracted lines carry their wiring. For a residue under 5 mV the time constant must stay under about 2.3 ns on SKY130 and 2.5 ns on SG13G2 at ss_cold.
+
+Pair 2 on SKY130 is the only inner pair that one switch of cell size cannot equalize. The sizes below were tried on the extracted cells at ss_cold, each with the equalizer's rows changed in a working copy of `src/birail/primitives/__init__.py` before commit c184684. The last one is the committed cell.
+
+| pair 2 equalizer on SKY130 | residue (mV) | time constant (ns) |
+|---|---|---|
+| one PMOS switch | 19.6 | 4.21 |
+| one PMOS and one NMOS switch | 11.9 | 3.48 |
+| two PMOS and two NMOS switches, in the cell pairs' row height | 0.50 | 1.65 |
+| four PMOS and two NMOS switches, with a second PMOS row | 0.011 | 1.00 |
+
+The third size meets the limit with its time constant 28% under 2.3 ns. The fourth leaves more than twice that time constant as margin, for the cost of 0.99 um of height in the equalizer row and two more switch junctions on each line of pair 2, so it is the one drawn.
 
 ## Ladder model
 
@@ -148,6 +216,7 @@ Against a line of 25 fF, a full-swing edge on 0.2 fF moves a line by about 14 mV
 | `src/birail/primitives/` | the cell generators |
 | `src/birail/model/` | the sympy ladder model and its kit runs |
 | `src/birail/views/` | readers and checks of the built views |
+| `src/birail/measure/` | the measures that turn a bench's raw file into figures |
 | `benches/` | ngspice decks |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests |

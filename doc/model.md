@@ -51,7 +51,7 @@ With `--kit`, the model draws the group that the project builds. Pairs above the
 Each step is one ngspice run on one thread, with the models of the corner read from the specification's limits file.
 
 - Every inner link is built from its two devices in series, taken from the cells of the pairs that it joins, and a rail link from its one device. A DC operating point gives the link's current between its two end levels.
-- Every pair's lines are built from 16 rows of its cell and its equalizer, with every word line and equalize line off. An AC run at 1 MHz drives the two lines in opposite directions from the pair's level and gives the capacitance of each line. C_M is the mean of the two, to which `--wire-ff` adds its wire. The opposite drive counts the coupling between the two lines twice, as a split sees it.
+- Every pair's lines are built from 16 rows of its cell and its equalizer, with every word line and equalize line off. Pairs 2 and 3 of a group of four carry their own equalizers, `equalizer_pair2` and `equalizer_pair3`, since commit c184684. An AC run at 1 MHz drives the two lines in opposite directions from the pair's level and gives the capacitance of each line. C_M is the mean of the two, to which `--wire-ff` adds its wire. The opposite drive counts the coupling between the two lines twice, as a split sees it.
 - f comes from the conductance G of each link and the word-line time T, with the design's exponential forms. An inner link has f = 1 - exp(-G T / C_s), where C_s is the series capacitance of its two lines, and a rail link has f = 2 (1 - exp(-G T / C_M)).
 
 A link near VCC/2 is far from linear. In `test_middle_link_against_link_bench` at commit 79dfab4 the middle link of SKY130 at tt conducts 68.5 uS across the link bench's start difference of 0.45 V and 38.9 uS across 18 mV where its lines meet, and at ss_cold both devices of each gate are closer to threshold. The model therefore takes each link's conductance with its ends at the geometric mean of its start and end differences, which is where a linear link stands halfway through the word line. The levels depend on f and f on the levels, so the model repeats the run until the levels and link ends that a run used come back within 0.1 mV per volt of VCC. Anderson mixing of the last three steps speeds this up, and with 12 ns of word line it took 2 to 6 runs. The limit is 30 runs, and a model that has not converged by then stops with an error.
