@@ -2,7 +2,7 @@
 
 KITS := sky130 sg13g2
 PYTHON := .venv/bin/python
-RUN := PYTHONPATH=src PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON)
+RUN := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON)
 
 .PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench clean
 
@@ -10,9 +10,11 @@ all: cells
 
 setup: .venv/ready
 
-.venv/ready: requirements.txt
+# Install the library in editable mode over the pinned requirements
+.venv/ready: requirements.txt pyproject.toml
 	python3.11 -m venv .venv
 	.venv/bin/pip install --quiet --requirement requirements.txt
+	.venv/bin/pip install --quiet --no-deps --no-build-isolation --editable .
 	touch $@
 
 cells: setup

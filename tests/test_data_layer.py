@@ -5,7 +5,7 @@ import gdstk
 import pytest
 
 from birail.kits import get_kit
-from birail.views.layout_diff import differing_layers, read_top_cell
+from birail.checks.layout_diff import differing_layers, read_top_cell
 from conftest import KITS
 
 

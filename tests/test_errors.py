@@ -10,8 +10,8 @@ from birail.primitives import cells
 from birail.primitives.cell_pair import CellPair
 from birail.primitives.common import Sizes
 from birail.primitives.equalizer import Equalizer
-from birail.views.layout_diff import LayoutError, differing_layers, read_top_cell
-from birail.views.netlist_check import NetlistError, read_netlist
+from birail.checks.layout_diff import LayoutError, differing_layers, read_top_cell
+from birail.checks.netlist_check import NetlistError, read_netlist
 from conftest import KITS
 
 

@@ -9,7 +9,7 @@ import pytest
 
 from birail.kits import get_kit
 from birail.primitives import cells
-from birail.views.netlist_check import (LARGEST_LENGTH, LARGEST_WIDTH, NUMBER, NetlistError, check_netlist,
+from birail.checks.netlist_check import (LARGEST_LENGTH, LARGEST_WIDTH, NUMBER, NetlistError, check_netlist,
                                         read_netlist)
 from conftest import KITS, kit_cells
 

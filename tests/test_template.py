@@ -5,8 +5,8 @@ import gdstk
 import pytest
 
 from birail.kits import get_kit
-from birail.views.layout_diff import LayoutError
-from birail.views.template_check import edge_problems, endcap_problems
+from birail.checks.layout_diff import LayoutError
+from birail.checks.template_check import edge_problems, endcap_problems
 from conftest import KITS, kit_cells
 
 WIDTH = 3.0

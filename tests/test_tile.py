@@ -9,8 +9,8 @@ import pytest
 from birail.kits import get_kit
 from birail.primitives import SIZES, cells
 from birail.primitives.array_tile import CHECKERBOARD, EQUALIZERS
-from birail.views.netlist_check import NetlistError, flatten_netlist, read_netlist
-from birail.views.tile_check import expected_devices, tile_problems
+from birail.checks.netlist_check import NetlistError, flatten_netlist, read_netlist
+from birail.checks.tile_check import expected_devices, tile_problems
 from conftest import KITS
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -6,7 +6,7 @@ from dataclasses import replace
 import pytest
 
 from birail.kits import get_kit
-from birail.views.netlist_check import NetlistError, read_netlist, wiring_problems
+from birail.checks.netlist_check import NetlistError, read_netlist, wiring_problems
 from conftest import KITS, kit_cells
 
 

@@ -1,5 +1,5 @@
 """Process kits."""
-from .base import Kit, KitError, Supply
+from .base import Kit, KitError, Margin, Supply
 
 
 def known_kits() -> list[str]:
@@ -17,4 +17,4 @@ def get_kit(name: str) -> Kit:
     raise KitError(f"unknown kit '{name}'; the known kits are {', '.join(known_kits())}")
 
 
-__all__ = ["Kit", "KitError", "Supply", "get_kit", "known_kits"]
+__all__ = ["Kit", "KitError", "Margin", "Supply", "get_kit", "known_kits"]

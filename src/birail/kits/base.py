@@ -19,6 +19,12 @@ class KitError(ValueError):
 
 
 @dataclass(frozen=True)
+class Margin:
+    """A rule value that no deck of the kit states, with the reason for it."""
+    reason: str
+
+
+@dataclass(frozen=True)
 class Supply:
     low: float
     nominal: float
@@ -42,6 +48,8 @@ class Kit:
     grid: float = 0.005
     osdi: str = ""
     hdl21_mos: Callable[[str, Any, Any], Any] | None = None
+    rule_decks: dict[str, str] = field(default_factory=dict)
+    rule_sources: dict[str, str | Margin] = field(default_factory=dict)
 
     def layer(self, name: str) -> tuple[int, int]:
         try:

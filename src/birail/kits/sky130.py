@@ -80,6 +80,68 @@ RULES = {
     "metal2_area": 0.0676,
 }
 
+# Decks that hold the rules, under PDK_ROOT
+RULE_DECKS = {
+    "klayout": "sky130A/libs.tech/klayout/drc/sky130A_mr.drc",
+    "magic": "sky130A/libs.tech/magic/sky130A.tech",
+    "klayout_full": "sky130A/libs.tech/klayout/drc/sky130A.lydrc",
+}
+
+# Deck rule behind each value
+# A name without a deck is the KLayout deck's. Magic's tech file holds the
+# front-end rules that the KLayout deck leaves out, and a name in brackets
+# picks the statement that names that layer where a rule has several.
+RULE_SOURCES = {
+    "diff_width": "difftap.1_a",
+    "diff_space": "difftap.3",
+    "tap_height": "licon.3 + 2 * magic:licon.7",
+    "diff_space_tap": "difftap.3",
+    "nwell_width": "nwell.1",
+    "nwell_space": "nwell.2a",
+    "nwell_enclose_pdiff": "magic:diff/tap.8",
+    "nwell_enclose_ntap": "magic:diff/tap.10",
+    "nwell_space_ndiff": "magic:diff/tap.9",
+    "nwell_space_ptap": "magic:diff/tap.11",
+    "poly_width": "poly.1a",
+    "poly_space": "poly.2",
+    "poly_space_diff": "magic:poly.4",
+    "poly_extend_diff": "magic:poly.8[allfetsstd]",
+    "diff_extend_poly": "magic:poly.7",
+    "licon_size": "licon.3",
+    "licon_space": "licon.2",
+    "diff_enclose_licon": "magic:licon.5a",
+    "diff_enclose_licon_end": "magic:licon.5c",
+    "tap_enclose_licon": "magic:licon.7",
+    "poly_enclose_licon": "magic:licon.8",
+    "poly_enclose_licon_end": "magic:licon.8a",
+    "licon_space_gate": "magic:licon.11[nfet]",
+    "poly_licon_space_diff": "magic:licon.14",
+    "npc_enclose_licon": "klayout_full:licon.15",
+    "poly_pad_space_diff": "magic:licon.14 - magic:licon.8",
+    # Magic states nsd.5a only across a butted junction
+    "implant_enclose_diff": "magic:nsd.5a",
+    "implant_width": "nsdm.2",
+    "li_width": "li.1",
+    "li_space": "li.3",
+    "li_enclose_licon_end": "li.5",
+    "li_area": "li.6",
+    "mcon_size": "ct.1_a",
+    "mcon_space": "ct.2",
+    "metal1_width": "m1.1",
+    "metal1_space": "m1.2",
+    "metal1_enclose_mcon": "791_m1.4",
+    "metal1_enclose_mcon_end": "m1.5",
+    "metal1_area": "m1.6",
+    "via1_size": "via.1a_a",
+    "via1_space": "via.2",
+    "metal1_enclose_via1": "via.4a",
+    "metal1_enclose_via1_end": "via.5a",
+    "metal2_width": "m2.1",
+    "metal2_space": "m2.2",
+    "metal2_enclose_via1": "m2.4",
+    "metal2_enclose_via1_end": "m2.5",
+    "metal2_area": "m2.6",
+}
 
 
 def hdl21_mos(kind, width, length):
@@ -100,6 +162,8 @@ KIT = Kit(
     model_section="{process}",
     layers=LAYERS,
     rules=RULES,
+    rule_decks=RULE_DECKS,
+    rule_sources=RULE_SOURCES,
     minimum_width={"nmos": 0.42, "pmos": 0.42},
     minimum_length={"nmos": 0.15, "pmos": 0.15},
     hdl21_mos=hdl21_mos,
