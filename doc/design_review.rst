@@ -5,9 +5,10 @@ The tables below follow every finding of the Design review of the
 charge-recycling ROM read path from its failing case to the change that
 answers it and to the test or run that shows the change holds. Each fix
 names the section of Charge-recycling ROM read path that now carries it, and
-each planned test names a step of that document's section "Build order"
-together with the row of ``signoff/pending`` that keeps it open. The
-record's lesser points follow the findings of their part, with ids such as
+each planned test names the step of that document's section "Build order"
+that brings it, where that section gives one, together with the row of
+``signoff/pending`` that keeps it open. The lesser points of the first review
+and of the first landing follow the findings of their part, with ids such as
 O-a and B-a. The next two tables define the severity and state columns.
 
 .. list-table::
@@ -93,10 +94,11 @@ Ordinary operation
        that edge. The next row's word line then pulses during the evaluate of
        the last read, and the ladder drops by about 18%.
      - high
-     - A row latch samples ROW when CLK falls and opens only after the word
-       lines have been released (sections "Ports" and "Read path").
-     - Planned. A read bench changes ROW at the earliest allowed instant after
-       each CLK fall, and the words and ladder rows must still hold. It comes
+     - A 4-bit address latch samples ADDR when CLK falls and opens only
+       after the word lines have been released (sections "Ports" and "Read
+       path").
+     - Planned. A read bench changes ADDR at the earliest allowed instant
+       after each CLK fall, and the words and ladder rows must still hold. It comes
        with the read benches in build step 5 and stays open as
        ``plan:bench:late_row_change``.
    * - O4, equalize fault that cannot fail
@@ -121,10 +123,11 @@ Ordinary operation
      - ``cell_pair_link_data1`` and ``cell_pair_link_data0`` are primitives
        with their own DRC and LVS, and a further fault rewires a link cell
        (sections "Array", "Primitives" and "Verification").
-     - Partly covered. In CI both cells are listed in each kit's
-       ``[library]`` and pass drc, lvs and pex in ``signoff run``. The
-       ``rewired_link_cell`` fault is planned for build step 6 and stays open
-       as ``plan:fault:rewired_link_cell``.
+     - Covered. In CI both cells are listed in each kit's ``[library]`` and
+       pass drc, lvs and pex in ``signoff run``. The ``rewired_link_cell``
+       fault of both kits' configurations draws a link cell of
+       ``array_tile`` with the other data in the layout only, and
+       ``signoff run`` must see it fail the tile's LVS.
    * - O-a, DOUT changes once a read
      - A read senses in two steps, so DOUT could change twice a read and hold
        two new bits beside two old ones between the steps.
@@ -132,10 +135,10 @@ Ordinary operation
      - All four bits pass to DOUT together after the second sense step and
        hold until the next read has been sensed (sections "Ports" and
        "Sequence").
-     - Not covered. The rule is carried by the description of DOUT and comes
-       with the output latches of build step 4, but no bench and no pending
-       row judges it. The ``words_*`` rows judge whether each word reads back
-       as stored, not when its bits change.
+     - Planned. The rule is carried by the description of DOUT and comes
+       with the output latches of build step 4. The output-latch bench and
+       the block's read benches must show DOUT changing at most once a read,
+       and the rule stays open as ``plan:bench:output_once``.
    * - O-b, offset at both common modes
      - Each latch sees two common modes, the NMOS type those of pairs 1 and 2
        and the PMOS type those of pairs 3 and 4. An offset judged at one of
@@ -460,10 +463,12 @@ on both kits. Cases S1 to S3 come from a second reading of the design.
        CLK low both word lines conduct and join VBL to ground until CLK first
        rises.
      - high
-     - RESETB clears the row latch and holds every word line off until a CLK
-       high phase has loaded ROW (section "Ports").
-     - Planned. A supply ramp with CLK low, RESETB low and two row latches
-       set must show only leakage until the first CLK high phase. It comes
+     - The row latch gives way to a 4-bit address latch and a static
+       decoder, so that at most one word line can be on. RESETB clears the
+       latch's valid bit and holds every word line off until a CLK high phase
+       has loaded ADDR (sections "Ports" and "Read path").
+     - Planned. A supply ramp with CLK low, RESETB low and the address latch
+       in any state must show only leakage until the first CLK high phase. It comes
        with the block in build step 5 and stays open as
        ``plan:bench:power_up``, with RESETB itself under
        ``plan:cell:*/crrom_n4x16_*``.
@@ -495,8 +500,9 @@ on both kits. Cases S1 to S3 come from a second reading of the design.
      - A ROW with more than one bit set when CLK falls joins VBL to ground
        through the array for one cycle.
      - low
-     - No circuit change, since such a ROW is a misuse. The behavioural model
-       returns X and reports it, and the datasheet says so (section "Ports").
+     - The address latch and static decoder that replace ROW turn on at most
+       one word line by construction. The behavioural model returns X for an
+       unknown address, and the datasheet says so (section "Ports").
      - Planned. The Verilog model of build step 7 carries the check and stays
        open as ``plan:view:verilog``, and the datasheet as
        ``plan:view:datasheet``.
@@ -510,3 +516,287 @@ on both kits. Cases S1 to S3 come from a second reading of the design.
      - Planned. The read benches of build step 5 will show it, and the
        ``differential_*`` rows judge the differential that includes it. They
        stay open as ``crrom_*:spec:differential_*``.
+
+Before the periphery
+--------------------
+
+After the array tile, the inner equalizers and the model had landed, one
+reviewer read the plan of the read path, the timer, the row drivers and the
+block's benches, and a long run of 160 reads of 16 signed-off rows with ideal
+drivers, at tt and ss_cold on both kits with all-ones and checkerboard
+content, was compared with the model. The section "Build order" gives no step
+for the ``ladder`` bench or the hold bench, which both run on the signed-off
+array cells with ideal drivers, so their entries name only the
+``signoff/pending`` row that keeps them open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its state
+   * - G1, sense inputs that carry charge between pairs
+     - The input shorts join the two input nodes of each sense amplifier only
+       to each other. In step A the NMOS-type inputs charge from VBL through
+       the high line of pair 1 and give that charge to pair 2 in step B. The
+       PMOS-type inputs discharge to ground through the low line of pair 4 and
+       then take charge from pair 3. With 10 fF on each input node, a
+       simulation of 16 signed-off rows with ideal switches moved pair 3 by
+       -49 mV and pair 4 by -23 mV at ss_cold on SKY130, against the ladder
+       rows' limit of 10%, and raised the charge from VBL by 38 to 59%.
+     - high
+     - The model carries both select steps as charge sharing with the
+       extracted capacitance of each input node, multiplexer junctions
+       included. The read benches take their presets from it, and the
+       decision and offset benches their common modes. The area of the input
+       pair is chosen against the offset row from below and the differential
+       row from above, and the sense-amplifier cells report C_in (sections
+       "Read path" and "What the model must carry").
+     - Planned. The ladder rows of the read benches compare the levels with
+       the model. The select steps extend the model of build step 2, the sense
+       amplifiers and their C_in come in build step 3, the read benches in
+       build step 5 and the offset bench in build step 6. They stay open as
+       ``crrom_*:spec:ladder_*``, ``plan:cell:*/sense_amp_*`` and
+       ``crrom_*:spec:offset_*``.
+   * - G2, faults that cost as much as their rows
+     - signoff runs a fault that names a row at every corner and sample of
+       that row. The quarter-width faults of both latch types on both kits
+       repeat 480 offset samples, and four read-row faults a kit repeat 24
+       read runs. The recount came to about 156 core-minutes, against the 120
+       of a 2-core machine.
+     - high
+     - Each kit plants one quarter-width fault, the NMOS type on SKY130 and
+       the PMOS type on SG13G2, and the rewired link cell is held to LVS
+       only. The read
+       benches preset the lines and link nodes and run 4 warm-up cycles. Each
+       run has a budget on one core, 40 s for a read bench on each kit and
+       6 s on SKY130 or 3 s on SG13G2 for an offset sample (sections
+       "Verification", "Wake-up and hold time" and "Sign-off and flow time").
+     - Partly covered. In CI, ``signoff run`` plants the
+       ``rewired_link_cell`` fault on both kits and holds it to the LVS of
+       ``array_tile`` alone. The README's flow-time table gives the time of
+       each check from ``signoff run`` on 8 cores and on 2, and ``.ci/run``
+       prints its own elapsed time as its last line.
+
+       The case itself is the flow with the read and offset benches and their
+       faults, and none of them is built yet. Their times come with the read
+       benches of build step 5 and the offset bench and faults of build
+       step 6, which stay open as ``crrom_*:spec:offset_*``,
+       ``plan:fault:quarter_width_input``, ``plan:fault:rewired_cell``,
+       ``plan:fault:cut_bit_line`` and ``plan:fault:missing_equalizer``.
+   * - G3, row latch over its energy budget
+     - 16 clocked latch bits, their clock wire and the enable into 16 NAND
+       gates cost about 0.32 pJ a read on SKY130, against their budget of
+       0.1 pJ.
+     - medium
+     - A 4-bit address latch and a static 4-to-16 decoder replace the row
+       latch, and the port ADDR[3:0] replaces ROW[15:0]. Latching 4 bits
+       instead of 16 saves about 0.14 pJ a read on SKY130, and the decoder
+       keeps at most one word line on whatever the latch holds (sections
+       "Ports", "Read path" and "Sequence").
+     - Planned. The energy bench prints each part's share of the read
+       energy. The address latch and decoder come with the latches and row
+       drivers of build step 4, and the energy bench with build step 6. They
+       stay open as ``plan:cell:*/crrom_n4x16_*`` and
+       ``crrom_*:spec:read_energy``.
+   * - G4, periphery leakage of minimum-length devices
+     - With the clock stopped, every static latch and gate holds a device off
+       with the full supply across it. About 30 such devices at the minimum
+       length, each leaking 72 to 103 nA at ff_hot on SKY130, exceed the
+       stretch row of 100 nA many times.
+     - medium
+     - Every periphery device that can sit off with the full supply across
+       it, with CLK parked at either level, is at least 0.25 um long or
+       stacked two high. That covers the row drivers, the decoder, the address
+       and output latches, the timer's static gates and the sense amplifiers'
+       tail devices (section "Array").
+     - Planned. The leakage bench runs at ff_hot on both kits in build step 6
+       and gives each part's share. The row ``stopped_leakage`` is a stretch
+       row and does not appear in ``signoff/pending``. The parts it measures
+       stay open as ``plan:cell:*/crrom_n4x16_*``,
+       ``plan:cell:*/phase_timer`` and ``plan:cell:*/sense_amp_*``.
+   * - G5, no output edge to time in the ones and zeros blocks
+     - DOUT holds until the next read has been sensed, so in the all-ones
+       block it never changes after the first read. The access rows of the
+       ones and zeros blocks then get no value.
+     - high
+     - Access is timed from the rise of the selected word line to the load
+       edge of the output latches, LOAD, labelled in the top cell, plus the
+       latches' delay from that edge to DOUT. The figure is checked once
+       against the DOUT edges of the checkerboard block, where every bit
+       changes every read (section "Verification").
+     - Planned. The read benches give the access rows of all four patterns.
+       The output latches and LOAD come in build step 4, the read benches in
+       build step 5 and access at every corner in build step 6. They stay
+       open as ``crrom_*:spec:access_*``.
+   * - G6, word-line release against the ladder rows
+     - In the long run the falling word line put pair 4 about 24 mV low and
+       pair 1 24 to 35 mV high against a model of lines and links alone. The
+       whole 10% of pair 4 is only 15 to 25 mV.
+     - high
+     - The model carries the release charge of every device that turns off,
+       from its extracted overlap capacitance and half its channel charge to
+       each side (section "What the model must carry").
+     - Planned. The ``ladder`` bench compares the model with 160 reads of 16
+       signed-off rows with ideal drivers, with ``make ladder-bench`` outside
+       CI and one case in pytest. The ladder rows of the read benches compare
+       it with the block. The release charge extends the model of build
+       step 2, and the read benches come in build step 5. They stay open as
+       ``plan:bench:ladder_long`` and ``crrom_*:spec:ladder_*``.
+   * - G7, level that depends on when it is read
+     - While EQ is high, the equalizer's channel charge holds pairs 3 and 4
+       16 to 38 mV above the level that evaluate starts from. That alone moved
+       the departure of pair 4 by 12 to 15 points of the 10% row.
+     - high
+     - The equalized level is the mean of the two lines after EQ falls and
+       before the word line rises, in the model and in every bench. The model
+       carries the release of the equalizer's charge as it does for the cells
+       (section "What the model must carry").
+     - Planned. The ``ladder`` bench and the ladder rows of the read benches
+       take the level at that instant. The equalizer's release extends the
+       model of build step 2, and the read benches come in build step 5. They
+       stay open as ``plan:bench:ladder_long`` and ``crrom_*:spec:ladder_*``.
+   * - G8, presets that hide part of a departure
+     - The long run decayed by 0.90 to 0.92 a read against the model's 0.88.
+       With the lines alone preset, the ladder turned at read 16, once every
+       row's link node had been read for the first time. After 20 cycles
+       about 19% of a preset error remains, so a preset from the model hides
+       the rest of a departure from it.
+     - medium
+     - The read benches preset the lines and every row's link node with
+       ``.ic``, run 4 warm-up cycles and the 16 words they judge, and divide
+       the measured departure by 1 - λ^20, with λ at least 0.92.
+       ``make ladder-long`` runs each read bench for 160 cycles outside CI and
+       gives the departure without that bound for the datasheet (section
+       "Wake-up and hold time").
+     - Planned. The ladder rows of the read benches come in build step 5 and
+       stay open as ``crrom_*:spec:ladder_*``. The ``ladder`` bench measures
+       the decay against the model's and stays open as
+       ``plan:bench:ladder_long``. The 160-cycle form of the read benches,
+       ``make ladder-long``, has no row of its own in ``signoff/pending``.
+   * - G9, two lines of a pair unequally heavy to ground
+     - On SG13G2 the BL of pair 4 has 21.0 fF to ground and its BLB 18.2 fF,
+       but the model takes their mean with the coupling counted twice. Under
+       all-ones content, where BL is always the high line, pair 4 sits about
+       13 mV higher, and the long run departed by 10.2% at tt and 10.4% at
+       ss_cold.
+     - high
+     - The model takes each line's capacitance to ground and the coupling
+       between the two lines apart (section "What the model must carry").
+     - Planned. The ``ladder`` bench with all-ones content on SG13G2 shows
+       the departure. The separate capacitances extend the model of build
+       step 2, which still takes the mean of the two lines (Ladder model,
+       section "What the model leaves out"). They stay open as
+       ``plan:bench:ladder_long`` and ``crrom_*:spec:ladder_*``.
+   * - G10, ladder lost under a slow clock at ff_hot
+     - With cells of the minimum length at ff_hot, reads repeated after stops
+       with CLK parked high kept every split above the floor only for stops
+       up to 230 to 370 ns. VBL leaks into pair 1 through the off PMOS cells
+       on it, 118 nA on SKY130, so the CLK high phase of 500 ns that a 1 MHz
+       clock gives fails the floor.
+     - high
+     - On SKY130 the cells of pairs 1 and 4 and their equalizers are drawn at
+       twice the minimum length, which held past 100 ms in the same
+       simulation. On SG13G2, where a longer NMOS leaks more, a hold bench
+       chooses between rail-side cells at twice the length and every cell at
+       1.5 times. The design asks for a lowest clock of at most 100 kHz at
+       ff_hot, sets gmin to 1e-15 S in every hold and leakage bench, and adds
+       a study of energy against read rate. A header and footer on the
+       ladder's rails are not used, since they raised the hold time only 1.3
+       to 1.5 times for 78 fJ a read (section "Wake-up and hold time").
+     - Planned. The signed-off cells are still drawn at the minimum length.
+       The hold bench on the array at ff_hot, with CLK parked high and low,
+       chooses the lengths and stays open as ``plan:bench:hold_array``. The
+       wake-up and repeated-stops benches of the block come with the ff_hot
+       benches of build step 6 and stay open as ``plan:bench:wake_up`` and
+       ``plan:bench:repeated_stops``. The study of energy against read rate
+       stays open as ``plan:study:energy_against_rate``.
+
+After the changes
+-----------------
+
+One more reviewer read the changes above with the requirements, the plan and
+the measured figures behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 8 26 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run, and its state
+   * - H1, leakage of the longer rail-side NMOS on SG13G2
+     - With the NMOS cells of pair 4 at twice the length, pair 4 at ff_hot
+       fell from 196 to 132 mV with checkerboard content, because an
+       sg13_lv_nmos at twice the length leaks 9.15 nA against 1.70 nA. A
+       model right in all but leakage misses that by 16 to 28%, and the
+       ``ladder`` bench compared only tt and ss_cold.
+     - high
+     - The model carries each off cell's current at its corner and bias, from
+       a DC table of the signed-off cells, over the CLK high and low times
+       that the bench states. The ``ladder`` bench runs at ff_hot as well, and
+       the hold bench of SG13G2 also tries a long or stacked PMOS in pair 1
+       with a minimum-length NMOS in pair 4 (sections "What the model must
+       carry" and "Wake-up and hold time").
+     - Planned. The ``ladder`` bench at ff_hot and the hold bench stay open
+       as ``plan:bench:ladder_long`` and ``plan:bench:hold_array``. The
+       leakage extends the model of build step 2 and stays open as
+       ``crrom_*:spec:ladder_*``. The design's section "Verification" and the
+       text of ``plan:bench:ladder_long`` still give the ``ladder`` bench tt
+       and ss_cold only.
+   * - H2, hold at 100 kHz on a margin of millivolts
+     - On SG13G2 the rail-side variant passed a repeated stop of 7.5 us at
+       158.6 mV against a floor of 158.4 mV, and no run had both clock phases
+       long.
+     - high
+     - The goal is judged by a run of the clock itself, 5 us high and 5 us
+       low every cycle until the levels settle, with every split at least 1.1
+       times the floor (section "Wake-up and hold time").
+     - Planned. The hold bench's 100 kHz case at ff_hot stays open as
+       ``plan:bench:hold_array``, and one such case a kit is to run in pytest
+       (section "Sign-off and flow time").
+   * - H3, bounded ladder figure that trusts λ = 0.92
+     - At λ = 0.95, 20 cycles leave 36% of a preset error, so a model 12.6%
+       off would read as 10% and pass.
+     - medium
+     - λ is the largest of 0.92, the model's slowest mode and the decay that
+       the run shows between its equalized levels 12, 16 and 20 where that
+       decay is geometric. The bound can fail a model whose departure lies in
+       faster modes by up to a fifth, which errs on the strict side (section
+       "Wake-up and hold time").
+     - Planned. The ladder rows of the read benches come in build step 5 and
+       stay open as ``crrom_*:spec:ladder_*``. ``make ladder-long`` gives the
+       figure without the bound outside CI.
+   * - H4, new benches missing from the flow table
+     - A wake-up bench from ground over at least 28 cycles and a
+       repeated-stops bench at three corners add about 8 and 17 core-minutes.
+       They take the whole to about 122, against the 120 of a 2-core machine.
+     - high
+     - The wake-up bench and a 100 kHz run each keep one ff_hot case a kit in
+       pytest and their full forms behind make targets. A 40-read ladder case
+       runs in pytest, and the read bench has a budget of 40 s on each kit,
+       for a whole of 91 core-minutes (section "Sign-off and flow time").
+     - Planned. None of these benches is built yet, so the README's
+       flow-time table and the elapsed time that ``.ci/run`` prints cover
+       only the present flow. Their times come with the benches of build
+       steps 5 and 6, which stay open as ``plan:bench:wake_up``,
+       ``plan:bench:repeated_stops``, ``plan:bench:hold_array`` and
+       ``plan:bench:ladder_long``.
+   * - H5, longer NMOS that leaks more on SG13G2
+     - At ff_hot and 0.3 V an sg13_lv_nmos leaks 1.70, 5.26 and 9.15 nA at 1,
+       1.5 and 2 times the minimum length. 15 off NMOS devices at 0.26 um
+       would leak about 140 nA, against the stretch row of 100 nA.
+     - medium
+     - On SG13G2 the periphery's NMOS devices are stacked and not lengthened,
+       since a longer sg13_lv_nmos leaks more at ff_hot while a longer
+       sg13_lv_pmos leaks less (section "Array").
+     - Planned. The leakage bench runs at ff_hot on both kits in build step 6
+       and gives each part's share. The row ``stopped_leakage`` is a stretch
+       row and does not appear in ``signoff/pending``. The parts it measures
+       stay open as ``plan:cell:*/crrom_n4x16_*``,
+       ``plan:cell:*/phase_timer`` and ``plan:cell:*/sense_amp_*``.

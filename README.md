@@ -6,7 +6,7 @@ So far the library holds the cells that the array is tiled from, an array tile t
 
 ## Set-up
 
-You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command on your PATH, and `PDK_ROOT` pointing at a folder that holds `sky130A` and `ihp-sg13g2`. Two commands do the rest on a fresh machine. Both make the virtual environment `.venv` from `requirements.txt` first where it is missing.
+You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command on your PATH, and `PDK_ROOT` pointing at a folder that holds `sky130A` and `ihp-sg13g2`. Two commands do the rest on a fresh machine. Both first run `make setup` where `.venv` is missing, which makes the virtual environment `.venv` from the pinned `requirements.txt` and installs the library into it in editable mode, so that your edits under `src/` take effect without a reinstall.
 
 | command | what it does |
 |---|---|
@@ -14,6 +14,23 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command
 | `make test` | runs the pytest tests and `signoff run` on both kits' configurations |
 
 `make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench` and `make equalize-bench` run the link bench and the equalize bench described below.
+
+### Using the library from your own script
+
+After `make setup`, the package `birail` imports in `.venv/bin/python` from any folder. The script below builds two SKY130 cells into `build/sky130/gds/` and `build/sky130/spice/` of the folder you run it from, and lists the devices of one.
+
+```python
+from pathlib import Path
+
+from birail.build import build
+from birail.kits import get_kit
+from birail.primitives import cell
+
+build("sky130", Path("build/sky130"), ["equalizer_pair2", "cell_pair_link_data1"])
+print(cell(get_kit("sky130"), "equalizer_pair2").devices)
+```
+
+The command-line tools run the same way, for example `.venv/bin/python -m birail.model --pairs 4` for the ladder model. To use the library from a virtual environment of your own, run `pip install --requirement requirements.txt` and then `pip install --no-deps --no-build-isolation --editable .` in this folder with that environment's pip. `PDK_ROOT` must be set whenever a call reads the kits' files.
 
 ## Sign-off
 
@@ -25,17 +42,18 @@ Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eleven ce
 
 signoff's faults check applies each patch of `tests/faults/` to a copy of the project, rebuilds what the patch touches, and runs the named test or check there. The test or check must pass on a clean copy and fail on the patched one.
 
-| fault | what the patch does | test or check that must fail | kits |
+| fault | what the patch does | what must fail | kits |
 |---|---|---|---|
-| `loosened_size_limit` | lets widths and lengths 0.1 um under the kit minimums through the size check | `tests/test_sizes.py` | both |
-| `swapped_data_rule` | makes BLB the high line of data 1 in both the schematic and the layout generator, so that LVS still passes | `tests/test_wiring.py` | both |
-| `no_pcell_guard` | takes whatever the transistor PCell draws, also a device without contacts | `tests/test_sizes.py` | SG13G2 |
+| `loosened_size_limit` | lets widths and lengths 0.1 um under the kit minimums through the size check | `test_size_at_its_limit` in `tests/test_sizes.py` | both |
+| `swapped_data_rule` | makes BLB the high line of data 1 in both the schematic and the layout generator, so that LVS still passes | `test_built_cell_keeps_data_rule` in `tests/test_wiring.py` | both |
+| `no_pcell_guard` | takes whatever the transistor PCell draws, also a device without contacts | `test_broken_pcell_refused` in `tests/test_sizes.py` | SG13G2 |
+| `raised_diff_space` | raises the SKY130 diffusion spacing from 0.27 to 0.275 um, which moves every tap strip 5 nm | `test_kit_rules_match_their_decks` in `tests/test_rule_decks.py` | SKY130 |
 | `rewired_cell` | draws the `cell_pair_pmos_data1` of the tile's row 0 with data 0 in the layout only | LVS of `array_tile` | both |
 | `rewired_link_cell` | draws the `cell_pair_link_data1` of the tile's row 0 with data 0 in the layout only | LVS of `array_tile` | both |
 | `narrowed_poly_margin` | moves device A of every bit-line cell 0.05 um toward the cell's left edge | DRC of `array_tile` | both |
-| `long_gate_endcap` | runs every gate poly 0.42 um further past its diffusion on the left, which widens the cells and still passes DRC and LVS | `tests/test_template.py` | SKY130 |
+| `long_gate_endcap` | runs every gate poly 0.42 um further past its diffusion on the left, which widens the cells and still passes DRC and LVS | `test_built_cell_keeps_clear_of_its_edges` in `tests/test_template.py` | SKY130 |
 
-The two rewired faults must also fail the words row of their pattern. That part waits for the 16-row group and stays in `signoff/pending`.
+`rewired_cell` must also fail the words row of its pattern. That part waits for the 16-row group and stays in `signoff/pending`. The rewired link cell is held to LVS alone, which catches it.
 
 ### Flow time
 
@@ -125,6 +143,13 @@ Second-metal straps outside the cells tie the ladder's ends as the group will. V
 
 On SKY130 the project draws every device from the kit module's rules with klayout.db (diffusion, poly, contacts, local interconnect, implants, well and taps). On SG13G2 the transistors are the kit's SG13_dev PCells, placed with klayout.db from a plain Python process. Every layer number and rule value lives in `src/birail/kits/`.
 
+Each kit module names, beside every rule value, the deck rule that states it, and `tests/test_rule_decks.py` reads that rule by its name from the kit's own deck under `PDK_ROOT` and prints both values. The test fails when a value differs from its deck, when a deck is missing, and when a deck lacks the named rule. A value may also be the sum of deck rules, such as SKY130's poly pad spacing, licon.14 less licon.8.
+
+| kit | decks read, under `PDK_ROOT` | values that no deck states |
+|---|---|---|
+| SKY130 | the KLayout deck `sky130A_mr.drc` that sign-off runs, Magic's tech file `sky130A.tech` for the front-end rules that the KLayout deck leaves out, and the full KLayout deck `sky130A.lydrc` for licon.15 | none |
+| SG13G2 | the rule table `sg13g2_tech_default.json` that the kit's main KLayout deck reads, and the maximal deck `sg13g2_maximal.drc` for M2.c1 | `tap_height` and `diff_space_tap`, which the kit module names as project margins with their reasons |
+
 ## Link bench
 
 The link between pair 2 and pair 3 sits near VCC/2, where a single device has little gate drive. The link bench joins two 25 fF lines at 0.625 VCC and 0.375 VCC through that link and gives the time until the two lines differ by less than 1% of their mean. It measures a single-device link (the PMOS device of pair 2 in series with the NMOS device of pair 3) and the transmission-gate link of the link cells. `doc/link-bench.md` describes the bench, and `make link-bench` runs it.
@@ -175,37 +200,41 @@ The third size meets the limit with its time constant 28% under 2.3 ns. The four
 The ladder model gives the equalized level and split of every pair of a group, the charge and energy taken from VBL per read, and the number of reads that the ladder needs to form from lines at ground. It solves the charge-sharing steps of a read in sympy, with a line capacitance for every pair and a completeness f for every link. With `--kit` it takes the line capacitances and each link's conductance from the extracted cells on the kit's models at a corner, and computes f for a word-line time. `doc/model.md` describes the model, its command and its checks against simulation.
 
 ```
-PYTHONPATH=src .venv/bin/python -m birail.model --pairs 4 --vcc 1.8
-PYTHONPATH=src .venv/bin/python -m birail.model --pairs 4 --kit sky130 --corner ss_cold --word-line-ns 12
+.venv/bin/python -m birail.model --pairs 4 --vcc 1.8
+.venv/bin/python -m birail.model --pairs 4 --kit sky130 --corner ss_cold --word-line-ns 12
 ```
 
-These figures come from the second command on each kit at commit 7b63421, with 12 ns of word line. Only the middle link is left incomplete, and only at ss_cold.
+These figures come from the second command on each kit at tt and at ss_cold, at commit 1642b89, with 12 ns of word line. Only the middle link is left clearly incomplete, and only at ss_cold.
 
 | kit | corner | f of the middle link | least split | specification's floor | reads until every level is within 10% |
 |---|---|---|---|---|---|
-| SKY130 | tt | 1.000 | 370 mV | 216 mV | 23 |
-| SKY130 | ss_cold | 0.793 | 314 mV | 194 mV | 24 |
+| SKY130 | tt | 1.000 | 346 mV | 216 mV | 24 |
+| SKY130 | ss_cold | 0.747 | 290 mV | 194 mV | 25 |
 | SG13G2 | tt | 1.000 | 258 mV | 144 mV | 22 |
 | SG13G2 | ss_cold | 0.717 | 214 mV | 130 mV | 23 |
 
 ## Coupling to the gate strips
 
-Each bit line's first-metal stubs lie next to a gate strip, so a word-line or equalize edge couples into the two lines unequally. `signoff extract` on both configurations at commit 6655785 gives these coupling capacitances in fF for data 1, where BL is the high line.
+Each bit line's first-metal stubs lie next to a gate strip, so a word-line or equalize edge couples into the two lines unequally. `signoff extract` on both configurations at commit 1642b89 gives these coupling capacitances in fF for data 1, where BL is the high line.
 
 | cell | kit | BL to WL or EQ | BL to WLB or EQB | BLB to WL or EQ | BLB to WLB or EQB |
 |---|---|---|---|---|---|
 | `cell_pair_nmos_data1` | SKY130 | 0.244 | 0.039 | 0.065 | 0.038 |
 | `cell_pair_pmos_data1` | SKY130 | 0.040 | 0.238 | 0.193 | 0.060 |
 | `cell_pair_link_data1` | SKY130 | 0.239 | 0.238 | 0.218 | 0.058 |
-| `equalizer_nmos` | SKY130 | 0.242 | 0.039 | 0.053 | 0.038 |
-| `equalizer_pmos` | SKY130 | 0.038 | 0.237 | 0.198 | 0.048 |
+| `equalizer_nmos` | SKY130 | 0.244 | 0.040 | 0.055 | 0.040 |
+| `equalizer_pmos` | SKY130 | 0.044 | 0.237 | 0.092 | 0.048 |
+| `equalizer_pair2` | SKY130 | 0.347 | 0.386 | 0.314 | 0.102 |
+| `equalizer_pair3` | SKY130 | 0.244 | 0.040 | 0.055 | 0.040 |
 | `cell_pair_nmos_data1` | SG13G2 | 0.373 | 0.019 | 0.044 | 0.019 |
 | `cell_pair_pmos_data1` | SG13G2 | 0.023 | 0.370 | 0.210 | 0.041 |
 | `cell_pair_link_data1` | SG13G2 | 0.372 | 0.370 | 0.233 | 0.040 |
 | `equalizer_nmos` | SG13G2 | 0.370 | 0.019 | 0.031 | 0.019 |
 | `equalizer_pmos` | SG13G2 | 0.019 | 0.367 | 0.213 | 0.028 |
+| `equalizer_pair2` | SG13G2 | 0.019 | 0.367 | 0.213 | 0.028 |
+| `equalizer_pair3` | SG13G2 | 0.370 | 0.019 | 0.031 | 0.019 |
 
-Against a line of 25 fF, a full-swing edge on 0.2 fF moves a line by about 14 mV on SKY130. When WL rises and WLB falls, a PMOS cell pair's high line is pulled down and its low line up, which shrinks that pair's split while its links are still sharing charge. The equalizer's own edges leave a pair with a small offset between BL and BLB before evaluate starts. Expect the block's read benches to show both effects.
+Against a line of 25 fF, a full-swing edge on 0.2 fF moves a line by about 14 mV on SKY130. When WL rises and WLB falls, a PMOS cell pair's high line is pulled down and its low line up, which shrinks that pair's split while its links are still sharing charge. The equalizer's own edges leave a pair with a small offset between BL and BLB before evaluate starts. An equalizer with one switch couples like the outer pairs' equalizer of the same type, while `equalizer_pair2` on SKY130 has switches on both strips, so both of its lines couple to EQ and to EQB. Expect the block's read benches to show both effects.
 
 ## Repository
 
@@ -215,7 +244,7 @@ Against a line of 25 fF, a full-swing edge on 0.2 fF moves a line by about 14 mV
 | `src/birail/layout/` | device drawing for each kit, the bit-line row template |
 | `src/birail/primitives/` | the cell generators |
 | `src/birail/model/` | the sympy ladder model and its kit runs |
-| `src/birail/views/` | readers and checks of the built views |
+| `src/birail/checks/` | readers and checks of the built views, and the kit rule tables held to the kits' decks |
 | `src/birail/measure/` | the measures that turn a bench's raw file into figures |
 | `benches/` | ngspice decks |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

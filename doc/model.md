@@ -28,7 +28,7 @@ python -m birail.model --pairs 4 --vcc 1.8
 python -m birail.model --pairs 4 --kit sky130 --corner ss_cold --word-line-ns 12
 ```
 
-Run it from the project's root with `PYTHONPATH=src` and the project's `.venv`. It prints one row a pair with the level in volts and as a fraction of VCC and the split, then the charge and energy from VBL, the single-ended group's energy, the modes and both wake-up counts.
+Run it with the project's `.venv/bin/python` after `make setup`, which installs the library there. It prints one row a pair with the level in volts and as a fraction of VCC and the split, then the charge and energy from VBL, the single-ended group's energy, the modes and both wake-up counts.
 
 | option | meaning |
 |---|---|
@@ -54,44 +54,44 @@ Each step is one ngspice run on one thread, with the models of the corner read f
 - Every pair's lines are built from 16 rows of its cell and its equalizer, with every word line and equalize line off. Pairs 2 and 3 of a group of four carry their own equalizers, `equalizer_pair2` and `equalizer_pair3`, since commit c184684. An AC run at 1 MHz drives the two lines in opposite directions from the pair's level and gives the capacitance of each line. C_M is the mean of the two, to which `--wire-ff` adds its wire. The opposite drive counts the coupling between the two lines twice, as a split sees it.
 - f comes from the conductance G of each link and the word-line time T, with the design's exponential forms. An inner link has f = 1 - exp(-G T / C_s), where C_s is the series capacitance of its two lines, and a rail link has f = 2 (1 - exp(-G T / C_M)).
 
-A link near VCC/2 is far from linear. In `test_middle_link_against_link_bench` at commit 79dfab4 the middle link of SKY130 at tt conducts 68.5 uS across the link bench's start difference of 0.45 V and 38.9 uS across 18 mV where its lines meet, and at ss_cold both devices of each gate are closer to threshold. The model therefore takes each link's conductance with its ends at the geometric mean of its start and end differences, which is where a linear link stands halfway through the word line. The levels depend on f and f on the levels, so the model repeats the run until the levels and link ends that a run used come back within 0.1 mV per volt of VCC. Anderson mixing of the last three steps speeds this up, and with 12 ns of word line it took 2 to 6 runs. The limit is 30 runs, and a model that has not converged by then stops with an error.
+A link near VCC/2 is far from linear. In `test_middle_link_against_link_bench` at commit 1642b89 the middle link of SKY130 at tt conducts 68.5 uS across the link bench's start difference of 0.45 V and 38.9 uS across 18 mV where its lines meet, and at ss_cold both devices of each gate are closer to threshold. The model therefore takes each link's conductance with its ends at the geometric mean of its start and end differences, which is where a linear link stands halfway through the word line. The levels depend on f and f on the levels, so the model repeats the run until the levels and link ends that a run used come back within 0.1 mV per volt of VCC. Anderson mixing of the last three steps speeds this up, and with 12 ns of word line it took 2 to 7 runs in the results below. The limit is 30 runs, and a model that has not converged by then stops with an error.
 
 ### Results on the kits
 
-These figures come from `python -m birail.model --pairs 4 --kit KIT --corner C --word-line-ns 12` at commit 7b63421, and the same runs at commit 79dfab4 gave the same figures. Levels and splits are fractions of the corner's VCC.
+These figures come from `python -m birail.model --pairs 4 --kit KIT --corner C --word-line-ns 12` at commit 1642b89. Levels and splits are fractions of the corner's VCC.
 
 | quantity | SKY130 tt | SKY130 ss_cold | SG13G2 tt | SG13G2 ss_cold |
 |---|---|---|---|---|
 | VCC | 1.8 V | 1.62 V | 1.2 V | 1.08 V |
-| f of links 0 to 4 | 2, 1, 1, 1, 2 | 2, 1, 0.793, 1, 2 | 2, 1, 1, 1, 2 | 2, 1, 0.717, 1, 2 |
-| conductance of the middle link | 44.7 uS | 3.95 uS | 38.8 uS | 3.64 uS |
-| C of pairs 1 to 4 | 40.1, 58.8, 59.0, 42.4 fF | 40.5, 60.1, 60.4, 43.5 fF | 52.2, 68.7, 68.7, 51.7 fF | 52.4, 69.1, 69.2, 51.9 fF |
-| levels of pairs 1 to 4 | 0.849, 0.595, 0.389, 0.143 | 0.855, 0.613, 0.367, 0.135 | 0.858, 0.609, 0.394, 0.143 | 0.869, 0.639, 0.363, 0.132 |
-| splits of pairs 1 to 4 | 0.302, 0.206, 0.205, 0.286 | 0.290, 0.195, 0.194, 0.270 | 0.283, 0.215, 0.215, 0.286 | 0.262, 0.198, 0.198, 0.264 |
-| least split | 370 mV | 314 mV | 258 mV | 214 mV |
+| f of links 0 to 4 | 2, 1, 1, 1, 2 | 2, 0.9999, 0.747, 1, 2 | 2, 1, 1, 1, 2 | 2, 1, 0.717, 1, 2 |
+| conductance of the middle link | 38.8 uS | 3.63 uS | 38.8 uS | 3.64 uS |
+| C of pairs 1 to 4 | 40.4, 64.7, 59.3, 42.6 fF | 40.7, 66.1, 60.7, 43.7 fF | 52.2, 68.7, 68.7, 51.7 fF | 52.4, 69.1, 69.2, 51.9 fF |
+| levels of pairs 1 to 4 | 0.846, 0.596, 0.396, 0.146 | 0.854, 0.619, 0.369, 0.136 | 0.858, 0.609, 0.394, 0.143 | 0.869, 0.639, 0.363, 0.132 |
+| splits of pairs 1 to 4 | 0.308, 0.192, 0.209, 0.291 | 0.291, 0.179, 0.195, 0.271 | 0.283, 0.215, 0.215, 0.286 | 0.262, 0.198, 0.198, 0.264 |
+| least split | 346 mV | 290 mV | 258 mV | 214 mV |
 | specification's floor, 0.6 VCC / 5 | 216 mV | 194 mV | 144 mV | 130 mV |
-| energy from VBL per read | 19.7 fJ | 15.4 fJ | 10.7 fJ | 8.0 fJ |
-| slowest mode | 0.884 | 0.884 | 0.877 | 0.878 |
-| reads until every level is within 10% | 23 | 24 | 22 | 23 |
+| energy from VBL per read | 20.1 fJ | 15.5 fJ | 10.6 fJ | 8.0 fJ |
+| slowest mode | 0.887 | 0.888 | 0.877 | 0.878 |
+| reads until every level is within 10% | 24 | 25 | 22 | 23 |
 | reads until every split passes the floor | 9 | 10 | 9 | 10 |
 
-Pairs 2 and 3 carry link cells, with two junctions a row on each line, so their lines are about 40% heavier on SKY130 and 33% heavier on SG13G2, and they split less. Only the middle link is left incomplete at 12 ns, and only at ss_cold. It moves pairs 2 and 3 apart, which gives the devices beside VCC/2 more drive. These lines hold 16 rows and an equalizer but no wire beyond the cells and no multiplexer, so the block's lines will be heavier.
+Pairs 2 and 3 carry link cells, with two junctions a row on each line, so their lines are heavier and they split less. On SG13G2 their lines are about 33% heavier than those of pairs 1 and 4. On SKY130 pair 3's lines are about 43% heavier and pair 2's about 56%, since `equalizer_pair2` adds the junctions of its six switches, so pair 2 splits least there. At 12 ns only the middle link is left clearly incomplete, and only at ss_cold. Link 1 of SKY130 at ss_cold falls short of complete by 0.0001. The middle link moves pairs 2 and 3 apart, which gives the devices beside VCC/2 more drive. These lines hold 16 rows and an equalizer but no wire beyond the cells and no multiplexer, so the block's lines will be heavier.
 
-The design's probe of 16 rows gave steady splits of 522, 402, 396 and 480 mV for pairs 1 to 4 at tt on SKY130 (Charge-recycling ROM read path, section "Array"). The design gives that probe 20 fF of wire a line and 8 ns of word line (section "Incomplete sharing"). The model with those values, `--kit sky130 --corner tt --word-line-ns 8 --wire-ff 20` at commit 79dfab4, gives 516, 394, 393 and 497 mV, within 4% of the probe on every pair.
+The design's probe of 16 rows gave steady splits of 522, 402, 396 and 480 mV for pairs 1 to 4 at tt on SKY130 (Charge-recycling ROM read path, section "Array"). The design gives that probe 20 fF of wire a line and 8 ns of word line (section "Incomplete sharing"). The model with those values, `--kit sky130 --corner tt --word-line-ns 8 --wire-ff 20` at commit 1642b89, gives 523, 373, 399 and 504 mV. That is within 1% of the probe on pairs 1 and 3, 5% above it on pair 4 and 7% below it on pair 2, whose lines carry the six switches of `equalizer_pair2` and are the heaviest of the group.
 
 ### Checks against simulation
 
 | figure | second simulation or hand value | result | test |
 |---|---|---|---|
 | conductance of the middle link at tt on SKY130, where its lines meet | the link bench's settling time of the transmission-gate link on the schematic, against (R C / 2) ln 50 with C of 25 fF and one row of the link cell | 1.308 ns against 1.432 ns | `test_middle_link_against_link_bench` |
-| f of the middle link at ss_cold, 12 ns | a transient of the same two link cells between lines of the model's C, started at the model's levels | 0.793 against 0.727 on SKY130, 0.717 against 0.688 on SG13G2 | `test_middle_link_completeness_against_transient` |
+| f of the middle link at ss_cold, 12 ns | a transient of the same two link cells between lines of the model's C, started at the model's levels | 0.747 against 0.680 on SKY130, 0.717 against 0.688 on SG13G2 | `test_middle_link_completeness_against_transient` |
 | line capacitance of pair 2 at tt on SG13G2 | the charge that a 20 mV differential step draws into the same 16 rows and equalizer | BL 71.10 fF and BLB 66.23 fF, the same to two decimals both ways, and a mean of 68.67 fF | `test_line_capacitance_against_charge` |
 
-These figures come from `pytest -s tests/test_model_kit.py` at commit 79dfab4. The tests hold them to 30%, 15% and 5%. The model's f is 4 to 9% above the transient's. The transient also charges the link's inner node, which the model leaves out. The design expects an f of about 0.55 for the middle link at ss_cold on SKY130, from the link bench's time constant with lines of 25 fF. The model and the transient both give more, since the link conducts best early in the word line, across the larger difference.
+These figures come from `pytest -s tests/test_model_kit.py` at commit 1642b89. The tests hold them to 30%, 15% and 5%. The model's f is 4 to 10% above the transient's. The transient also charges the link's inner node, which the model leaves out. The design expects an f of about 0.55 for the middle link at ss_cold on SKY130, from the link bench's time constant with lines of 25 fF. The model and the transient both give more, since the link conducts best early in the word line, across the larger difference.
 
 ## Results with every link complete
 
-With every f at its full value and equal lines, the model gives the closed forms of the design's table. These figures come from `python -m birail.model --pairs N --vcc V` at commits 7b63421 and 79dfab4, which gave the same figures.
+With every f at its full value and equal lines, the model gives the closed forms of the design's table. These figures come from `python -m birail.model --pairs N --vcc V` at commit 1642b89.
 
 | N | split | charge from VBL per read | energy from VBL per read | slowest mode | reads until every level is within 10% | reads until every split passes 0.6 VCC / (N + 1) |
 |---|---|---|---|---|---|---|
