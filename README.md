@@ -71,7 +71,7 @@ The times below come from `signoff run` at commit c184684, once with all 8 cores
 | faults | 13 s | 24 s | 19 s | 32 s |
 | whole run | 16.7 s | 28.7 s | 24.4 s | 42.8 s |
 
-A clean clone of commit 8f1afdb ran `.ci/run` in 193 s on 8 cores and in 220 s held to 2 cores. The pytest tests took 97 s of that on 8 cores and 96 s on 2, and most of the rest went to installing the virtual environment and to `signoff run`. Of the tests, `tests/test_model_kit.py` and `tests/test_equalize.py` take longest, since they run both kits' transistor models.
+A clean clone of commit 1b4a1ef ran `.ci/run` in 201 s on 8 cores and in 230 s held to 2 cores. The pytest tests took 97 s of that on both, and most of the rest went to installing the virtual environment and to `signoff run`. The faults check of that run took 13 s on SKY130 and 17 s on SG13G2 with 8 cores, and 31 s on each kit with 2. Of the tests, `tests/test_model_kit.py` and `tests/test_equalize.py` take longest, since they run both kits' transistor models.
 
 ## Cells
 
