@@ -4,7 +4,7 @@ KITS := sky130 sg13g2
 PYTHON := .venv/bin/python
 RUN := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON)
 
-.PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench clean
+.PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench decision-bench clean
 
 all: cells
 
@@ -75,6 +75,30 @@ equalize-bench:
 			cat build/equalize/$$run.log; echo "equalize bench: $$run failed"; status=1; \
 		fi; \
 	done; done; done; \
+	exit $$status
+
+decision-bench:
+	@mkdir -p build/decision
+	@# Run each kit, latch type, corner and view in its own folder, one core each
+	@# Take the figures from the command's own log, since signoff keeps none
+	@# from a run whose command fails.
+	@status=0; \
+	for kit in $(KITS); do for type in nmos pmos; do for corner in tt ss_cold; do for view in schematic extracted; do \
+		run=$$kit-$$type-$$corner-$$view; \
+		flag=$$(test $$view = schematic && echo --schematic); \
+		echo "decision bench: $$kit $$type $$corner $$view"; \
+		rm -rf build/decision/runs/$$run; \
+		signoff sim signoff/crrom_$$kit.toml decision_$$type --corner $$corner $$flag -j 1 --out build/decision/runs/$$run \
+			> build/decision/$$run.log 2>&1; passed=$$?; \
+		cat build/decision/runs/$$run/spec/decision_$$type/*/command.log 2>/dev/null \
+			| awk -F' = ' 'NF == 2 && $$2 ~ /^[-+0-9.e]+$$/' > build/decision/$$run.txt; \
+		sed 's/^/  /' build/decision/$$run.txt; \
+		if [ $$passed -ne 0 ] || [ ! -s build/decision/$$run.txt ]; then \
+			cat build/decision/$$run.log; \
+			grep -h '^decision: ' build/decision/runs/$$run/spec/decision_$$type/*/command.log 2>/dev/null | sed 's/^/  /'; \
+			echo "decision bench: $$run failed"; status=1; \
+		fi; \
+	done; done; done; done; \
 	exit $$status
 
 clean:

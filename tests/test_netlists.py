@@ -153,3 +153,12 @@ def test_checker_skips_local_subcircuits():
     text = netlist("sky130", "0.84", "0.15") + ".SUBCKT top D G S B\nxcell D G S B cell\n.ENDS\n"
     devices = check_netlist(text, get_kit("sky130"))
     assert [device.name for device in devices] == ["xa"]
+
+
+def test_checker_holds_low_threshold_devices_to_their_length():
+    kit = get_kit("sky130")
+    model = kit.low_threshold["pmos"]
+    print(f"\n{model} at 0.35 um taken, at 0.345 um rejected")
+    devices = check_netlist(netlist("sky130", "1", "0.35", model), kit)
+    assert [(device.model, device.kind, device.length) for device in devices] == [(model, "pmos", 0.35)]
+    expect_error(netlist("sky130", "1", "0.345", model), "sky130", "0.345")

@@ -46,6 +46,10 @@ def test_sums_of_deck_rules_match_hand_values():
     # licon.14 less licon.8 is 0.19 - 0.05 um.
     assert row(kit, "poly_pad_space_diff").deck_value == pytest.approx(0.14, abs=1e-9)
 
+    # Check poly pad spacing to P diffusion
+    # Magic's rule named "licon.9 + psdm.5a" of 0.235 um, less licon.8.
+    assert row(kit, "poly_pad_space_pdiff").deck_value == pytest.approx(0.185, abs=1e-9)
+
     # Check tap height
     # One licon of 0.17 um with licon.7's 0.12 um on both sides.
     assert row(kit, "tap_height").deck_value == pytest.approx(0.41, abs=1e-9)

@@ -98,3 +98,23 @@ def test_broken_pcell_refused(kind):
     contacts = cell.shapes(layout.layer(*kit.layer("cont"))).size()
     print(f"  0.26 um: {contacts} contacts")
     assert contacts >= 2
+
+
+# Check low-threshold devices
+
+def test_low_threshold_length_at_its_limit():
+    kit = get_kit("sky130")
+    least = kit.low_threshold_length["pmos"]
+    print(f"\nsky130 low-threshold pmos: least length {least} um, one grid step under it refused")
+    assert least == 0.35
+    kit.check_size("pmos", 1.0, least, low_threshold=True)
+    with pytest.raises(KitError, match="under the kit minimum 0.35"):
+        kit.check_size("pmos", 1.0, round(least - STEP, 3), low_threshold=True)
+    assert kit.device("pmos", low_threshold=True) == "sky130_fd_pr__pfet_01v8_lvt"
+
+
+@pytest.mark.parametrize("kit_name,kind", [("sky130", "nmos"), ("sg13g2", "nmos"), ("sg13g2", "pmos")])
+def test_missing_low_threshold_device_is_refused(kit_name, kind):
+    print(f"\n{kit_name}: no low-threshold {kind}")
+    with pytest.raises(KitError, match="no low-threshold"):
+        get_kit(kit_name).mos(kind, 1.0, 0.5, low_threshold=True)

@@ -107,16 +107,17 @@ def join_cards(text: str, source: str) -> list[tuple[int, list[str]]]:
 
 def read_instance(text: str, kit: Kit, where: str, subcircuit: str, defined: set[str]) -> Device | None:
     """The transistor of one instance statement, or None for a subcircuit of the same netlist."""
-    kinds = {kit.nmos.lower(): "nmos", kit.pmos.lower(): "pmos"}
+    models = kit.transistor_models()
     name, terminals, model, parameters = split_instance(text, where)
 
     # Match the kit's models
     if model.lower() in defined:
         return None
-    if model.lower() not in kinds:
+    if model.lower() not in models:
+        allowed = ", ".join([kit.nmos, kit.pmos, *kit.low_threshold.values()])
         raise NetlistError(f"{where}: {name} is a '{model}', which is not a device of kit {kit.name}; "
-                           f"the kit allows {kit.nmos} and {kit.pmos}")
-    kind = kinds[model.lower()]
+                           f"the kit allows {allowed}")
+    kind, low_threshold = models[model.lower()]
     if len(terminals) != 4:
         raise NetlistError(f"{where}: {name} has {len(terminals)} terminals, not drain, gate, source and body")
 
@@ -124,7 +125,8 @@ def read_instance(text: str, kit: Kit, where: str, subcircuit: str, defined: set
     width = read_size(parameters, "w", kit, where, name)
     length = read_size(parameters, "l", kit, where, name)
     check_range(width, kit.minimum_width[kind], LARGEST_WIDTH, "width", kit, where, name)
-    check_range(length, kit.minimum_length[kind], LARGEST_LENGTH, "length", kit, where, name)
+    least_length = kit.low_threshold_length[kind] if low_threshold else kit.minimum_length[kind]
+    check_range(length, least_length, LARGEST_LENGTH, "length", kit, where, name)
     drain, gate, source, body = terminals
     return Device(subcircuit=subcircuit, name=name, model=model, kind=kind, width=width, length=length,
                   drain=drain, gate=gate, source=source, body=body)

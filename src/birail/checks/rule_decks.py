@@ -15,7 +15,10 @@ KLAYOUT_OUTPUT = re.compile(r"""\.output\(\s*(["'])(?P<name>[^"']+)\1\s*,\s*(["'
 KLAYOUT_VALUE = re.compile(r"[:=]\s*(?P<value>\d+(?:\.\d*)?|\.\d+)\s*(?:um|µm)?(?:²|\^2)?\s*$")
 MAGIC_MESSAGE = re.compile(r'"(?P<message>[^"]*)"\s*$')
 MAGIC_NAME = re.compile(r"\((?P<name>[^()]+)\)\s*$")
-TERM = re.compile(r"^(?:(?P<count>\d+)\s*\*\s*)?(?:(?P<deck>\w+):)?(?P<name>[\w./]+)(?:\[(?P<layer>[\w.]+)\])?$")
+TERM = re.compile(r'^(?:(?P<count>\d+)\s*\*\s*)?(?:(?P<deck>\w+):)?(?:"(?P<quoted>[^"]+)"|(?P<name>[\w./]+))'
+                  r'(?:\[(?P<layer>[\w.]+)\])?$')
+# Split a sum at signs that stand outside quotes
+SIGN = re.compile(r'\s+([+-])\s+(?=(?:[^"]*"[^"]*")*[^"]*$)')
 
 
 class DeckError(ValueError):
@@ -161,7 +164,7 @@ def read_table(path: Path, text: str) -> Deck:
 def source_value(kit: Kit, source: str, decks: dict[str, Deck]) -> float:
     """The value of a deck rule, or of a sum of deck rules, that a kit names."""
     total = 0.0
-    parts = re.split(r"\s+([+-])\s+", source.strip())
+    parts = SIGN.split(source.strip())
     for sign, term in zip(["+", *parts[1::2]], parts[0::2]):
         match = TERM.match(term)
         if not match:
@@ -171,7 +174,7 @@ def source_value(kit: Kit, source: str, decks: dict[str, Deck]) -> float:
             raise DeckError(f"kit {kit.name} has no rule deck '{deck_name}' for '{source}'")
         if deck_name not in decks:
             decks[deck_name] = read_deck(kit.pdk_root / kit.rule_decks[deck_name])
-        value = decks[deck_name].value(match["name"], match["layer"] or "")
+        value = decks[deck_name].value(match["quoted"] or match["name"], match["layer"] or "")
         count = int(match["count"] or 1)
         total += count * value if sign == "+" else -count * value
     return round(total, 9)

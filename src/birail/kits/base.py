@@ -50,6 +50,8 @@ class Kit:
     hdl21_mos: Callable[[str, Any, Any], Any] | None = None
     rule_decks: dict[str, str] = field(default_factory=dict)
     rule_sources: dict[str, str | Margin] = field(default_factory=dict)
+    low_threshold: dict[str, str] = field(default_factory=dict)
+    low_threshold_length: dict[str, float] = field(default_factory=dict)
 
     def layer(self, name: str) -> tuple[int, int]:
         try:
@@ -63,12 +65,20 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name} has no rule '{name}'") from None
 
-    def device(self, kind: str) -> str:
-        if kind == "nmos":
-            return self.nmos
-        if kind == "pmos":
-            return self.pmos
-        raise KitError(f"device kind '{kind}' is neither nmos nor pmos")
+    def device(self, kind: str, low_threshold: bool = False) -> str:
+        if kind not in ("nmos", "pmos"):
+            raise KitError(f"device kind '{kind}' is neither nmos nor pmos")
+        if not low_threshold:
+            return self.nmos if kind == "nmos" else self.pmos
+        if kind not in self.low_threshold:
+            raise KitError(f"kit {self.name} has no low-threshold {kind}")
+        return self.low_threshold[kind]
+
+    def transistor_models(self) -> dict[str, tuple[str, bool]]:
+        """The kind and threshold of every transistor model that the project draws, by lower-case name."""
+        table = {self.nmos.lower(): ("nmos", False), self.pmos.lower(): ("pmos", False)}
+        table |= {model.lower(): (kind, True) for kind, model in self.low_threshold.items()}
+        return table
 
     def snap(self, value: float) -> float:
         """Round a coordinate to the manufacturing grid."""
@@ -86,20 +96,21 @@ class Kit:
             return h.Prefixed(number=value, prefix=h.Prefix.MICRO)
         raise KitError(f"kit {self.name} has an unknown size unit '{self.spice_unit}'")
 
-    def mos(self, kind: str, width: float, length: float):
+    def mos(self, kind: str, width: float, length: float, low_threshold: bool = False):
         """An Hdl21 transistor of the kit's own device module, ready to connect."""
-        self.device(kind)
-        self.check_size(kind, width, length)
-        return self.hdl21_mos(kind, self.spice_size(width), self.spice_size(length))
+        self.device(kind, low_threshold)
+        self.check_size(kind, width, length, low_threshold)
+        return self.hdl21_mos(kind, self.spice_size(width), self.spice_size(length), low_threshold)
 
-    def check_size(self, kind: str, width: float, length: float) -> None:
+    def check_size(self, kind: str, width: float, length: float, low_threshold: bool = False) -> None:
         for value in (width, length):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise KitError(f"{kind} width and length must be finite numbers in um, got {width!r} and {length!r}")
+        least_length = self.low_threshold_length[kind] if low_threshold else self.minimum_length[kind]
         if width < self.minimum_width[kind]:
             raise KitError(f"{kind} width {width} um is under the kit minimum {self.minimum_width[kind]} um")
-        if length < self.minimum_length[kind]:
-            raise KitError(f"{kind} length {length} um is under the kit minimum {self.minimum_length[kind]} um")
+        if length < least_length:
+            raise KitError(f"{kind} length {length} um is under the kit minimum {least_length} um")
 
     def model_lines(self, process: str) -> list[str]:
         """The deck lines that load the kit's transistor models at a process corner."""

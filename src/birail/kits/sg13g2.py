@@ -63,6 +63,7 @@ RULES = {
     "poly_enclose_cont": 0.07,
     "poly_cont_space_diff": 0.14,
     "poly_pad_space_diff": 0.07,
+    "poly_pad_space_pdiff": 0.07,
     "cont_space_gate": 0.11,
     "implant_space_cont": 0.09,
     "implant_enclose_cont": 0.09,
@@ -129,6 +130,7 @@ RULE_SOURCES = {
     "poly_enclose_cont": "Cnt.d",
     "poly_cont_space_diff": "Cnt.e",
     "poly_pad_space_diff": "Cnt.e - Cnt.d",
+    "poly_pad_space_pdiff": "Cnt.e - Cnt.d",
     "cont_space_gate": "Cnt.f",
     "implant_space_cont": "Cnt.g1",
     "implant_enclose_cont": "Cnt.g2",
@@ -156,7 +158,7 @@ PCELL_PATHS = (
 )
 
 
-def hdl21_mos(kind, width, length):
+def hdl21_mos(kind, width, length, low_threshold=False):
     import ihp_hdl21 as pdk
 
     device = {"nmos": pdk.primitives.LV_NMOS, "pmos": pdk.primitives.LV_PMOS}[kind]

@@ -25,6 +25,7 @@ LAYERS = {
     "metal3": (70, 20),
     "metal3_label": (70, 5),
     "metal3_pin": (70, 16),
+    "lvtn": (125, 44),
     "boundary": (235, 4),
 }
 
@@ -55,7 +56,9 @@ RULES = {
     "licon_space_gate": 0.055,
     "poly_licon_space_diff": 0.19,
     "npc_enclose_licon": 0.1,
+    "npc_space": 0.27,
     "poly_pad_space_diff": 0.14,
+    "poly_pad_space_pdiff": 0.185,
     "implant_enclose_diff": 0.125,
     "implant_width": 0.38,
     "li_width": 0.17,
@@ -78,6 +81,7 @@ RULES = {
     "metal2_enclose_via1": 0.055,
     "metal2_enclose_via1_end": 0.085,
     "metal2_area": 0.0676,
+    "low_threshold_enclose_gate": 0.18,
 }
 
 # Decks that hold the rules, under PDK_ROOT
@@ -117,7 +121,10 @@ RULE_SOURCES = {
     "licon_space_gate": "magic:licon.11[nfet]",
     "poly_licon_space_diff": "magic:licon.14",
     "npc_enclose_licon": "klayout_full:licon.15",
+    "npc_space": "npc.2",
     "poly_pad_space_diff": "magic:licon.14 - magic:licon.8",
+    # Magic names the poly contact's spacing to P diffusion by two rules at once
+    "poly_pad_space_pdiff": 'magic:"licon.9 + psdm.5a" - magic:licon.8',
     # Magic states nsd.5a only across a butted junction
     "implant_enclose_diff": "magic:nsd.5a",
     "implant_width": "nsdm.2",
@@ -141,14 +148,16 @@ RULE_SOURCES = {
     "metal2_enclose_via1": "m2.4",
     "metal2_enclose_via1_end": "m2.5",
     "metal2_area": "m2.6",
+    "low_threshold_enclose_gate": "klayout_full:lvtn.4b",
 }
 
 
-def hdl21_mos(kind, width, length):
+def hdl21_mos(kind, width, length, low_threshold=False):
     import sky130_hdl21 as pdk
 
-    device = {"nmos": pdk.primitives.NMOS_1p8V_STD, "pmos": pdk.primitives.PMOS_1p8V_STD}[kind]
-    return device(pdk.Sky130MosParams(w=width, l=length))
+    devices = {("nmos", False): pdk.primitives.NMOS_1p8V_STD, ("pmos", False): pdk.primitives.PMOS_1p8V_STD,
+               ("pmos", True): pdk.primitives.PMOS_1p8V_LOW}
+    return devices[(kind, low_threshold)](pdk.Sky130MosParams(w=width, l=length))
 
 
 KIT = Kit(
@@ -166,5 +175,7 @@ KIT = Kit(
     rule_sources=RULE_SOURCES,
     minimum_width={"nmos": 0.42, "pmos": 0.42},
     minimum_length={"nmos": 0.15, "pmos": 0.15},
+    low_threshold={"pmos": "sky130_fd_pr__pfet_01v8_lvt"},
+    low_threshold_length={"pmos": 0.35},
     hdl21_mos=hdl21_mos,
 )

@@ -6,14 +6,42 @@ from .array_tile import ArrayTile
 from .cell_pair import CellPair
 from .common import Sizes
 from .equalizer import Equalizer
+from .guard_ring import GuardRing
+from .sense_amp import SenseAmp, SenseAmpSizes
 
-Primitive = CellPair | Equalizer | ArrayTile
+Primitive = CellPair | Equalizer | ArrayTile | SenseAmp | GuardRing
 
 # Device sizes in um
 SIZES = {
     "sky130": {"cell": Sizes(0.84, 0.15), "equalizer": Sizes(0.84, 0.15)},
     "sg13g2": {"cell": Sizes(0.60, 0.13), "equalizer": Sizes(0.60, 0.13)},
 }
+
+# Sense amplifiers of each kit
+# Each input device is two fingers of the width given. Every other device
+# is 1 um wide so that two second-metal stubs fit over it, and at least
+# 0.25 um long to keep its leakage down while the clock is stopped. The
+# SKY130 PMOS type draws its input row with low-threshold devices, since
+# the standard PMOS barely conducts at pair 3's level at ss_cold.
+SENSE_AMPS = {
+    "sky130": {
+        "nmos": SenseAmp("nmos", SenseAmpSizes(
+            input=Sizes(2.0, 0.5), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
+            reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.25), short=Sizes(1.0, 0.25))),
+        "pmos": SenseAmp("pmos", SenseAmpSizes(
+            input=Sizes(2.0, 0.5), latch=Sizes(1.0, 0.35), load=Sizes(1.0, 0.25),
+            reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.35), short=Sizes(1.0, 0.25)), low_threshold=True),
+    },
+    "sg13g2": {
+        "nmos": SenseAmp("nmos", SenseAmpSizes(
+            input=Sizes(1.5, 0.5), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
+            reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.25), short=Sizes(1.0, 0.25))),
+        "pmos": SenseAmp("pmos", SenseAmpSizes(
+            input=Sizes(1.5, 0.5), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
+            reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.25), short=Sizes(1.0, 0.25))),
+    },
+}
+
 
 # Equalizer rows of each kit
 # Pair 2 on SKY130 needs four PMOS and two NMOS switches in parallel to
@@ -52,6 +80,9 @@ def cells(kit: Kit) -> dict[str, Primitive]:
     for name, rows in equalizers.items():
         table[name] = Equalizer(sizes["equalizer"], slots=slots, **rows)
     table["array_tile"] = ArrayTile()
+    for kind, amp in SENSE_AMPS[kit.name].items():
+        table[f"sense_amp_{kind}"] = amp
+    table["guard_ring"] = GuardRing()
     return table
 
 
