@@ -2,7 +2,7 @@
 
 birail-rom-primitives is a Python library of layout primitives for a charge-recycling ROM (CR-ROM) read path, drawn for SKY130 and for IHP SG13G2 from one source. A CR-ROM reads each bit as the sign of a small differential on a pair of bit lines, and stacks several pairs between the supply and ground so that the charge taken from the supply is used once by every pair on its way down (A Low Power Charge-Recycling ROM Architecture, section 2.1). The library is meant for coefficient ROMs in ultra-low-power sensor chips.
 
-So far the library holds the cells that the array is tiled from, an array tile that proves they abut, and the ladder model of the group. The sense amplifiers, multiplexers, timer and the 16-row group are still to come, as `signoff/pending` lists.
+So far the library holds the cells that the array is tiled from, an array tile that proves they abut, the two latch sense amplifiers with their guard rings, and the ladder model of the group. The multiplexers, timer, latches and the 16-row group are still to come, as `signoff/pending` lists.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command
 | `make` | builds the layout (GDS) and the schematic (SPICE) of every signed-off cell on both kits into `build/sky130/` and `build/sg13g2/` |
 | `make test` | runs the pytest tests and `signoff run` on both kits' configurations |
 
-`make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench` and `make equalize-bench` run the link bench and the equalize bench described below.
+`make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench`, `make equalize-bench` and `make decision-bench` run the link bench, the equalize bench and the decision bench described below.
 
 ### Using the library from your own script
 
@@ -36,7 +36,7 @@ The command-line tools run the same way, for example `.venv/bin/python -m birail
 
 The project's sign-off is the `signoff` command of this machine, run on `signoff/crrom_sky130.toml` and `signoff/crrom_sg13g2.toml`. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. Anything that is not built or not met yet stands in `signoff/pending`, which CI prints.
 
-Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all eleven cells, every planted fault below is caught, and the open items are the specification's rows of the blocks that are not built yet, as listed in `signoff/pending`.
+Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all fourteen cells, every planted fault below is caught, and the open items are the specification's rows of the blocks that are not built yet, as listed in `signoff/pending`.
 
 ### Planted faults
 
@@ -52,6 +52,7 @@ signoff's faults check applies each patch of `tests/faults/` to a copy of the pr
 | `rewired_link_cell` | draws the `cell_pair_link_data1` of the tile's row 0 with data 0 in the layout only | LVS of `array_tile` | both |
 | `narrowed_poly_margin` | moves device A of every bit-line cell 0.05 um toward the cell's left edge | DRC of `array_tile` | both |
 | `long_gate_endcap` | runs every gate poly 0.42 um further past its diffusion on the left, which widens the cells and still passes DRC and LVS | `test_built_cell_keeps_clear_of_its_edges` in `tests/test_template.py` | SKY130 |
+| `missing_guard_ring` | draws the substrate-tap ring of `sense_amp_nmos` into a cell that nothing places, so that its NMOS devices stand outside any ring | the project's rule `rules/guard_ring.py` on the rebuilt cell | both |
 
 `rewired_cell` must also fail the words row of its pattern. That part waits for the 16-row group and stays in `signoff/pending`. The rewired link cell is held to LVS alone, which catches it.
 
@@ -59,17 +60,17 @@ signoff's faults check applies each patch of `tests/faults/` to a copy of the pr
 
 The specification gives a whole CI run 60 minutes. A CI machine may have only 2 cores, so the design plans for `make test` to stay under 100 core-minutes, which leaves the rest of the 120 for the install and for a slower machine. `.ci/run` prints its elapsed time as its last line, and `make test` prints the name and result of each test.
 
-The times below come from `signoff run` at commit c184684, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it, and the whole run is the wall time of the command.
+The times below come from `signoff run` at commit 453ac62, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it, and the whole run is the wall time of the command.
 
 | check | SKY130, 8 cores | SKY130, 2 cores | SG13G2, 8 cores | SG13G2, 2 cores |
 |---|---|---|---|---|
 | lock | 0 s | 0 s | 0 s | 0 s |
-| drc | 3 s | 4 s | 5 s | 10 s |
-| lvs | 1 s | 4 s | 1 s | 4 s |
-| pex | 1 s | 4 s | 1 s | 4 s |
+| drc | 3 s | 5 s | 6 s | 12 s |
+| lvs | 1 s | 5 s | 1 s | 6 s |
+| pex | 1 s | 5 s | 1 s | 6 s |
 | spec | 0 s | 0 s | 0 s | 0 s |
-| faults | 13 s | 24 s | 19 s | 32 s |
-| whole run | 16.7 s | 28.7 s | 24.4 s | 42.8 s |
+| faults | 13 s | 31 s | 22 s | 36 s |
+| whole run | 16.4 s | 36.1 s | 28.8 s | 47.9 s |
 
 A clean clone of commit 1b4a1ef ran `.ci/run` in 201 s on 8 cores and in 230 s held to 2 cores. The pytest tests took 97 s of that on both, and most of the rest went to installing the virtual environment and to `signoff run`. The faults check of that run took 13 s on SKY130 and 17 s on SG13G2 with 8 cores, and 31 s on each kit with 2. Of the tests, `tests/test_model_kit.py` and `tests/test_equalize.py` take longest, since they run both kits' transistor models.
 
@@ -87,6 +88,9 @@ Every cell comes from a parameterised generator in `src/birail/primitives/`. One
 | `equalizer_pair2` | the switches of pair 2, sized from the equalize bench |
 | `equalizer_pair3` | the switches of pair 3, sized from the equalize bench |
 | `array_tile` | two rows of four cell pairs with mixed data and the equalizer row, signed off whole |
+| `sense_amp_nmos` | clocked latch with an NMOS input pair, for pairs 1 and 2 |
+| `sense_amp_pmos` | clocked latch with a PMOS input pair, for pairs 3 and 4 |
+| `guard_ring` | a substrate-tap ring around one NMOS device, the ring generator's signed-off size |
 
 In a cell pair, device A joins the pair's high line to the link node above (UP) and device B joins the low line to the link node below (DN). For data 1 the high line is BL, and for data 0 it is BLB. The two data versions differ only in via1. `tests/test_wiring.py` holds every built netlist to this rule, and `tests/test_data_layer.py` holds the two layouts of each pair to a difference in via1 alone.
 
@@ -138,6 +142,64 @@ Second-metal straps outside the cells tie the ladder's ends as the group will. V
 | VDD | second metal, far left strap | n-well taps |
 
 `tests/test_tile.py` flattens the built schematic and reads the extracted netlist that `make extracted` writes, and checks in both that every device of every cell joins the lines and links that the two words call for, on the right gate and body and at the right size.
+
+## Sense amplifiers
+
+The block senses each pair with a clocked latch whose inputs are the gates of its input pair, so that the multiplexer charges only gate and junction capacitance and the latch's swing never reaches the bit lines. `sense_amp_nmos` has an NMOS input pair and senses pairs 1 and 2, above VCC/2. `sense_amp_pmos` is its mirror with a PMOS input pair and senses pairs 3 and 4, below VCC/2. Each cell holds its input short, one device that joins INP and INN before each selection. `doc/sense-amp.md` describes the circuit, the offset estimate behind the input pair's size, and the decision bench.
+
+| port | `sense_amp_nmos` | `sense_amp_pmos` |
+|---|---|---|
+| INP, INN | inputs, the gates of the input pair | inputs, the gates of the input pair |
+| SHORTB or SHORT | low joins INP and INN | high joins INP and INN |
+| SAE or SAEB | high enables the latch, low resets both outputs to VDD | low enables the latch, high resets both outputs to VSS |
+| OUTP, OUTN | OUTN falls when INP is the higher input, OUTP when INN is | OUTP rises when INP is the higher input, OUTN when INN is |
+| VDD, VSS | supply and ground, on the two guard rings | supply and ground, on the two guard rings |
+
+Each input device is two fingers in the order ABBA with a dummy at each end of the row, and the right half of every matched group is drawn mirrored so that its wiring mirrors the left half. The input row sits in one guard ring and the load row (cross-coupled loads, resets and input short) in the other, side by side. Every net runs on a first-metal track above the rings, and each track lies between two grounded shields, so that OUTP and OUTN couple alike to the enable and to the inputs. The SKY130 PMOS type draws its whole input row with the kit's low-threshold PMOS, `sky130_fd_pr__pfet_01v8_lvt`, since the standard PMOS barely conducts at pair 3's level at ss_cold and the latch did not part there.
+
+| device | SKY130 NMOS type W/L (um) | SKY130 PMOS type W/L (um) | SG13G2 W/L (um) |
+|---|---|---|---|
+| input finger, two a side | 2.0 / 0.5 | 2.0 / 0.5, low threshold | 1.5 / 0.5 |
+| cross-coupled pair on the input side | 1.0 / 0.25 | 1.0 / 0.35, low threshold | 1.0 / 0.25 |
+| tail | 2.0 / 0.25 | 2.0 / 0.35, low threshold | 2.0 / 0.25 |
+| cross-coupled loads, resets, input short | 1.0 / 0.25 | 1.0 / 0.25 | 1.0 / 0.25 |
+
+The cells are about 50 um wide and 10 um tall (488 um² for `sense_amp_nmos` on SKY130), much wider than the four pairs of a group. The block's floorplan will need them folded or the two rings stacked.
+
+### Guard rings and their rule
+
+`draw_guard_ring` in `src/birail/layout/guard_ring.py` draws a closed ring of substrate tap or n-well tap, with its contacts and a closed first-metal ring, around a clear box that its caller sizes to what the ring encloses. An n-well-tap ring also draws the well over its inside. The cell `guard_ring` signs off the generator around one NMOS device, whose body is the ring, since LVS has nothing to compare in a ring alone.
+
+`rules/guard_ring.py` is the project's own layout rule, since signoff does not check guard rings. Run it as `.venv/bin/python rules/guard_ring.py GDS CELL --kit sky130` (or `sg13g2`). It fails unless every NMOS lies inside a closed, contacted substrate-tap ring and every PMOS inside a closed, contacted n-well-tap ring, and it fails on a missing GDS, an unknown cell or an unknown kit. `tests/test_sense_amp.py` runs it on both sense amplifiers and `guard_ring` of both kits, and the `missing_guard_ring` fault must fail it.
+
+### Decision bench
+
+The decision bench drives each latch from ideal sources at each common mode it sees, with an input of +40 mV and of -40 mV, and requires each case to resolve to the right side. It prints the time from the enable's 50% point until OUTP and OUTN are 90% of VDD apart, and at tt the energy that the cell's own supply gives for one whole enable, decide and reset cycle. The common modes are the ladder model's levels of pairs 1 to 4 at each corner. `make decision-bench` runs both kits and types at tt and ss_cold, on the schematic and after extraction, one core a run.
+
+These figures come from `make decision-bench` at commit 453ac62. Every case resolved to the right side. Times are in ns for +40 mV and -40 mV at each pair's level, and energy is in fJ.
+
+| kit | type | corner | view | first pair, +40 / -40 | second pair, +40 / -40 | energy |
+|---|---|---|---|---|---|---|
+| SKY130 | NMOS | tt | schematic | 0.257 / 0.257 | 0.302 / 0.302 | 119 |
+| SKY130 | NMOS | tt | extracted | 0.551 / 0.652 | 0.711 / 0.748 | 257 |
+| SKY130 | NMOS | ss_cold | schematic | 0.281 / 0.281 | 0.360 / 0.360 | |
+| SKY130 | NMOS | ss_cold | extracted | 0.602 / 0.692 | 0.877 / 0.894 | |
+| SKY130 | PMOS | tt | schematic | 0.627 / 0.627 | 0.556 / 0.556 | 125 |
+| SKY130 | PMOS | tt | extracted | 1.578 / 1.486 | 1.284 / 1.172 | 277 |
+| SKY130 | PMOS | ss_cold | schematic | 0.794 / 0.794 | 0.620 / 0.620 | |
+| SKY130 | PMOS | ss_cold | extracted | 2.235 / 2.145 | 1.577 / 1.429 | |
+| SG13G2 | NMOS | tt | schematic | 0.274 / 0.274 | 0.283 / 0.283 | 65 |
+| SG13G2 | NMOS | tt | extracted | 0.531 / 0.680 | 0.614 / 0.699 | 150 |
+| SG13G2 | NMOS | ss_cold | schematic | 0.312 / 0.312 | 0.321 / 0.321 | |
+| SG13G2 | NMOS | ss_cold | extracted | 0.598 / 0.743 | 0.734 / 0.797 | |
+| SG13G2 | PMOS | tt | schematic | 0.866 / 0.866 | 0.653 / 0.653 | 59 |
+| SG13G2 | PMOS | tt | extracted | 2.595 / 2.472 | 1.733 / 1.558 | 143 |
+| SG13G2 | PMOS | ss_cold | schematic | 1.115 / 1.115 | 0.768 / 0.768 | |
+| SG13G2 | PMOS | ss_cold | extracted | 3.489 / 3.357 | 2.066 / 1.859 | |
+
+The first pair is pair 1 for the NMOS type and pair 3 for the PMOS type. Extraction doubles both the resolve time and the energy. The wiring between the two rings, with its shields, is the likely cause, but it was not measured apart. Unequal times for +40 mV and -40 mV after extraction show that the drawn latch still leans to one side, which the offset bench will measure.
+
+A read makes four decisions, two on each type. At the extracted energies above, the sense amplifiers alone would take about 1.07 pJ a read on SKY130 and 0.59 pJ on SG13G2, against the 0.3 pJ that the design budgets for the multiplexers, sense amplifiers and latches together. The specification's read energy row allows 1.5 pJ on SKY130 and 1.0 pJ on SG13G2 for the whole read, so the cells must shrink before the block is built.
 
 ## Layout on each kit
 
@@ -241,13 +303,14 @@ Against a line of 25 fF, a full-swing edge on 0.2 fF moves a line by about 14 mV
 | path | holds |
 |---|---|
 | `src/birail/kits/` | the kit interface and one module for each kit |
-| `src/birail/layout/` | device drawing for each kit, the bit-line row template |
+| `src/birail/layout/` | device drawing for each kit, the bit-line row template, guard rings and the guarded device rows of the sense amplifiers |
 | `src/birail/primitives/` | the cell generators |
 | `src/birail/model/` | the sympy ladder model and its kit runs |
 | `src/birail/checks/` | readers and checks of the built views, and the kit rule tables held to the kits' decks |
-| `src/birail/measure/` | the measures that turn a bench's raw file into figures |
+| `src/birail/measure/` | the measures that turn a bench's raw file into figures, and the decision bench |
 | `benches/` | ngspice decks |
+| `rules/` | the project's own layout rules in KLayout Python |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests |
 | `tests/faults/` | the planted faults, as patches |
-| `doc/` | the design review table, the model page and the bench pages |
+| `doc/` | the design review table, the model page, the sense-amplifier page and the bench pages |
