@@ -142,9 +142,9 @@ def draw_device(drawer: Drawer, cell: db.Cell, device: Device, x: float, gate_y:
                   db.DBox(contact_x, gate_y, contact_x, gate_y))
 
 
-def stub_positions(placed: Placed) -> tuple[float, float]:
+def stub_positions(placed: Placed, grid: float) -> tuple[float, float]:
     """The x of the stubs on the landings below and above the gate, mirrored with the device."""
-    quarter = placed.device.width / 4
+    quarter = round(round(placed.device.width / 4 / grid) * grid, 6)
     if placed.device.mirrored:
         return placed.x + quarter, placed.x - quarter
     return placed.x - quarter, placed.x + quarter
@@ -154,7 +154,8 @@ def layer_extents(drawer: Drawer, device: Device) -> dict[tuple[int, int], db.DB
     """Each layer's extent of a device drawn at the origin, with its stub vias."""
     def draw(scratch, cell):
         placed = draw_device(scratch, cell, device, 0.0, 0.0)
-        for x, y in zip(stub_positions(placed), (placed.bottom.center().y, placed.top.center().y)):
+        ys = (placed.bottom.center().y, placed.top.center().y)
+        for x, y in zip(stub_positions(placed, drawer.kit.grid), ys):
             scratch.via1(cell, x, y)
     return shape_extents(drawer, draw)
 
@@ -197,7 +198,7 @@ def draw_device_row(drawer: Drawer, cell: db.Cell, devices: list[Device], left: 
         row.devices.append(placed)
 
         # Note the stubs of every landing off the rail, and of the gate
-        bottom_x, top_x = stub_positions(placed)
+        bottom_x, top_x = stub_positions(placed, drawer.kit.grid)
         for net, stub_x, landing in ((device.bottom, bottom_x, placed.bottom), (device.top, top_x, placed.top)):
             if net != rail:
                 drawer.via1(cell, stub_x, landing.center().y)

@@ -18,26 +18,28 @@ SIZES = {
 }
 
 # Sense amplifiers of each kit
-# Each input device is two fingers of the width given. Every other device
-# is 1 um wide so that two second-metal stubs fit over it, and at least
-# 0.25 um long to keep its leakage down while the clock is stopped. The
-# SKY130 PMOS type draws its input row with low-threshold devices, since
-# the standard PMOS barely conducts at pair 3's level at ss_cold.
+# Each input device is two fingers of the size given, sized from the kit's
+# mismatch data for an estimated offset of 25 mV at 3 sigma. Every other
+# device is 1 um wide so that two second-metal stubs fit over it, and at
+# least 0.25 um long to keep its leakage down while the clock is stopped.
+# The SKY130 PMOS type draws its whole input row with low-threshold
+# devices, since the standard PMOS barely conducts at pair 3's level at
+# ss_cold. Their larger mismatch asks for a larger input pair.
 SENSE_AMPS = {
     "sky130": {
         "nmos": SenseAmp("nmos", SenseAmpSizes(
-            input=Sizes(2.0, 0.5), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
+            input=Sizes(1.5, 0.4), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
             reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.25), short=Sizes(1.0, 0.25))),
         "pmos": SenseAmp("pmos", SenseAmpSizes(
-            input=Sizes(2.0, 0.5), latch=Sizes(1.0, 0.35), load=Sizes(1.0, 0.25),
+            input=Sizes(3.0, 1.0), latch=Sizes(1.0, 0.35), load=Sizes(1.0, 0.25),
             reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.35), short=Sizes(1.0, 0.25)), low_threshold=True),
     },
     "sg13g2": {
         "nmos": SenseAmp("nmos", SenseAmpSizes(
-            input=Sizes(1.5, 0.5), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
+            input=Sizes(1.25, 0.4), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
             reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.25), short=Sizes(1.0, 0.25))),
         "pmos": SenseAmp("pmos", SenseAmpSizes(
-            input=Sizes(1.5, 0.5), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
+            input=Sizes(1.5, 0.3), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
             reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.25), short=Sizes(1.0, 0.25))),
     },
 }
