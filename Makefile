@@ -4,7 +4,7 @@ KITS := sky130 sg13g2
 PYTHON := .venv/bin/python
 RUN := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON)
 
-.PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench decision-bench clean
+.PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench decision-bench mismatch-study clean
 
 all: cells
 
@@ -100,6 +100,10 @@ decision-bench:
 		fi; \
 	done; done; done; done; \
 	exit $$status
+
+mismatch-study: setup
+	@# Run four ngspice runs at once, one thread each
+	$(RUN) -m birail.measure.mismatch --jobs 4
 
 clean:
 	rm -rf build

@@ -31,7 +31,7 @@ SENSE_AMPS = {
             input=Sizes(1.5, 0.4), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
             reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.25), short=Sizes(1.0, 0.25))),
         "pmos": SenseAmp("pmos", SenseAmpSizes(
-            input=Sizes(3.0, 1.0), latch=Sizes(1.0, 0.35), load=Sizes(1.0, 0.25),
+            input=Sizes(3.5, 0.6), latch=Sizes(1.0, 0.35), load=Sizes(1.0, 0.25),
             reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.35), short=Sizes(1.0, 0.25)), low_threshold=True),
     },
     "sg13g2": {
