@@ -13,7 +13,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command
 | `make` | builds the layout (GDS) and the schematic (SPICE) of every signed-off cell on both kits into `build/sky130/` and `build/sg13g2/` |
 | `make test` | runs the pytest tests and `signoff run` on both kits' configurations |
 
-`make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench`, `make equalize-bench` and `make decision-bench` run the link bench, the equalize bench and the decision bench described below.
+`make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench`, `make equalize-bench` and `make decision-bench` run the link bench, the equalize bench and the decision bench described below, and `make mismatch-study` runs the sense amplifiers' input-pair study of `doc/sense-amp.md`. None of them runs in CI.
 
 ### Using the library from your own script
 
@@ -157,14 +157,14 @@ The block senses each pair with a clocked latch whose inputs are the gates of it
 
 Each input device is two fingers in the order ABBA with a dummy at each end of the row, and the right half of every matched group is drawn mirrored so that its wiring mirrors the left half. The input row sits in one guard ring and the load row (cross-coupled loads, resets and input short) in the other, side by side. Every net runs on a first-metal track above the rings, and each track lies between two grounded shields, so that OUTP and OUTN couple alike to the enable and to the inputs. The SKY130 PMOS type draws its whole input row with the kit's low-threshold PMOS, `sky130_fd_pr__pfet_01v8_lvt`, since the standard PMOS barely conducts at pair 3's level at ss_cold and the latch did not part there.
 
-| device | SKY130 NMOS type W/L (um) | SKY130 PMOS type W/L (um) | SG13G2 W/L (um) |
-|---|---|---|---|
-| input finger, two a side | 2.0 / 0.5 | 2.0 / 0.5, low threshold | 1.5 / 0.5 |
-| cross-coupled pair on the input side | 1.0 / 0.25 | 1.0 / 0.35, low threshold | 1.0 / 0.25 |
-| tail | 2.0 / 0.25 | 2.0 / 0.35, low threshold | 2.0 / 0.25 |
-| cross-coupled loads, resets, input short | 1.0 / 0.25 | 1.0 / 0.25 | 1.0 / 0.25 |
+| device | SKY130 NMOS type | SKY130 PMOS type | SG13G2 NMOS type | SG13G2 PMOS type |
+|---|---|---|---|---|
+| input finger, two a side | 1.5 / 0.4 | 3.5 / 0.6, low threshold | 1.25 / 0.4 | 1.5 / 0.3 |
+| cross-coupled pair on the input side | 1.0 / 0.25 | 1.0 / 0.35, low threshold | 1.0 / 0.25 | 1.0 / 0.25 |
+| tail | 2.0 / 0.25 | 2.0 / 0.35, low threshold | 2.0 / 0.25 | 2.0 / 0.25 |
+| cross-coupled loads, resets, input short | 1.0 / 0.25 | 1.0 / 0.25 | 1.0 / 0.25 | 1.0 / 0.25 |
 
-The cells are about 50 um wide and 10 um tall (488 um² for `sense_amp_nmos` on SKY130), much wider than the four pairs of a group. The block's floorplan will need them folded or the two rings stacked.
+Sizes are W / L in um. The input pairs are sized from the kits' mismatch data, as `doc/sense-amp.md` shows. The low-threshold PMOS of SKY130 matches worse than the standard one, so its input pair is the largest. The cells are 48 to 62 um wide and about 10 um tall (455 um² for `sense_amp_nmos` and 583 um² for `sense_amp_pmos` on SKY130, from `signoff run` at commit aa28b26), much wider than the four pairs of a group. The block's floorplan will need them folded or the two rings stacked.
 
 ### Guard rings and their rule
 
@@ -176,30 +176,30 @@ The cells are about 50 um wide and 10 um tall (488 um² for `sense_amp_nmos` on 
 
 The decision bench drives each latch from ideal sources at each common mode it sees, with an input of +40 mV and of -40 mV, and requires each case to resolve to the right side. It prints the time from the enable's 50% point until OUTP and OUTN are 90% of VDD apart, and at tt the energy that the cell's own supply gives for one whole enable, decide and reset cycle. The common modes are the ladder model's levels of pairs 1 to 4 at each corner. `make decision-bench` runs both kits and types at tt and ss_cold, on the schematic and after extraction, one core a run.
 
-These figures come from `make decision-bench` at commit 453ac62. Every case resolved to the right side. Times are in ns for +40 mV and -40 mV at each pair's level, and energy is in fJ.
+These figures come from `make decision-bench` at commit aa28b26. Every case resolved to the right side. Times are in ns for +40 mV and -40 mV at each pair's level, and energy is in fJ.
 
 | kit | type | corner | view | first pair, +40 / -40 | second pair, +40 / -40 | energy |
 |---|---|---|---|---|---|---|
-| SKY130 | NMOS | tt | schematic | 0.257 / 0.257 | 0.302 / 0.302 | 119 |
-| SKY130 | NMOS | tt | extracted | 0.551 / 0.652 | 0.711 / 0.748 | 257 |
-| SKY130 | NMOS | ss_cold | schematic | 0.281 / 0.281 | 0.360 / 0.360 | |
-| SKY130 | NMOS | ss_cold | extracted | 0.602 / 0.692 | 0.877 / 0.894 | |
-| SKY130 | PMOS | tt | schematic | 0.627 / 0.627 | 0.556 / 0.556 | 125 |
-| SKY130 | PMOS | tt | extracted | 1.578 / 1.486 | 1.284 / 1.172 | 277 |
-| SKY130 | PMOS | ss_cold | schematic | 0.794 / 0.794 | 0.620 / 0.620 | |
-| SKY130 | PMOS | ss_cold | extracted | 2.235 / 2.145 | 1.577 / 1.429 | |
-| SG13G2 | NMOS | tt | schematic | 0.274 / 0.274 | 0.283 / 0.283 | 65 |
-| SG13G2 | NMOS | tt | extracted | 0.531 / 0.680 | 0.614 / 0.699 | 150 |
-| SG13G2 | NMOS | ss_cold | schematic | 0.312 / 0.312 | 0.321 / 0.321 | |
-| SG13G2 | NMOS | ss_cold | extracted | 0.598 / 0.743 | 0.734 / 0.797 | |
-| SG13G2 | PMOS | tt | schematic | 0.866 / 0.866 | 0.653 / 0.653 | 59 |
-| SG13G2 | PMOS | tt | extracted | 2.595 / 2.472 | 1.733 / 1.558 | 143 |
-| SG13G2 | PMOS | ss_cold | schematic | 1.115 / 1.115 | 0.768 / 0.768 | |
-| SG13G2 | PMOS | ss_cold | extracted | 3.489 / 3.357 | 2.066 / 1.859 | |
+| SKY130 | NMOS | tt | schematic | 0.242 / 0.242 | 0.284 / 0.284 | 91 |
+| SKY130 | NMOS | tt | extracted | 0.535 / 0.678 | 0.706 / 0.757 | 226 |
+| SKY130 | NMOS | ss_cold | schematic | 0.269 / 0.269 | 0.343 / 0.343 |  |
+| SKY130 | NMOS | ss_cold | extracted | 0.590 / 0.720 | 0.899 / 0.923 |  |
+| SKY130 | PMOS | tt | schematic | 0.717 / 0.717 | 0.716 / 0.716 | 195 |
+| SKY130 | PMOS | tt | extracted | 1.607 / 1.560 | 1.363 / 1.311 | 360 |
+| SKY130 | PMOS | ss_cold | schematic | 0.863 / 0.863 | 0.742 / 0.742 |  |
+| SKY130 | PMOS | ss_cold | extracted | 2.285 / 2.242 | 1.599 / 1.540 |  |
+| SG13G2 | NMOS | tt | schematic | 0.263 / 0.263 | 0.274 / 0.274 | 53 |
+| SG13G2 | NMOS | tt | extracted | 0.513 / 0.681 | 0.611 / 0.701 | 138 |
+| SG13G2 | NMOS | ss_cold | schematic | 0.304 / 0.304 | 0.319 / 0.319 |  |
+| SG13G2 | NMOS | ss_cold | extracted | 0.581 / 0.746 | 0.759 / 0.826 |  |
+| SG13G2 | PMOS | tt | schematic | 0.676 / 0.676 | 0.531 / 0.531 | 49 |
+| SG13G2 | PMOS | tt | extracted | 2.078 / 1.982 | 1.461 / 1.319 | 131 |
+| SG13G2 | PMOS | ss_cold | schematic | 0.901 / 0.901 | 0.644 / 0.644 |  |
+| SG13G2 | PMOS | ss_cold | extracted | 2.898 / 2.800 | 1.783 / 1.615 |  |
 
 The first pair is pair 1 for the NMOS type and pair 3 for the PMOS type. Extraction doubles both the resolve time and the energy. The wiring between the two rings, with its shields, is the likely cause, but it was not measured apart. Unequal times for +40 mV and -40 mV after extraction show that the drawn latch still leans to one side, which the offset bench will measure.
 
-A read makes four decisions, two on each type. At the extracted energies above, the sense amplifiers alone would take about 1.07 pJ a read on SKY130 and 0.59 pJ on SG13G2, against the 0.3 pJ that the design budgets for the multiplexers, sense amplifiers and latches together. The specification's read energy row allows 1.5 pJ on SKY130 and 1.0 pJ on SG13G2 for the whole read, so the cells must shrink before the block is built.
+A read makes four decisions, two on each type. At the extracted energies above, the sense amplifiers alone would take about 1.17 pJ a read on SKY130 and 0.54 pJ on SG13G2, against the 0.3 pJ that the design budgets for the multiplexers, sense amplifiers and latches together. The specification's read energy row allows 1.5 pJ on SKY130 and 1.0 pJ on SG13G2 for the whole read, so the cells must shrink before the block is built.
 
 ## Layout on each kit
 
