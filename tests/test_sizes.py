@@ -1,6 +1,10 @@
 """Device size limits of both kits."""
 from __future__ import annotations
 
+import os
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
@@ -118,3 +122,21 @@ def test_missing_low_threshold_device_is_refused(kit_name, kind):
     print(f"\n{kit_name}: no low-threshold {kind}")
     with pytest.raises(KitError, match="no low-threshold"):
         get_kit(kit_name).mos(kind, 1.0, 0.5, low_threshold=True)
+
+
+# Load the PCells beside another process
+
+def test_pcells_load_in_a_temporary_folder_of_their_own(tmp_path):
+    # Block the names that the kit's preprocessor writes in the shared folder
+    # Another process loading the PCells at the same time would delete such a
+    # file under this process, so the load must not use the shared folder.
+    for name in ("via_stack_code_pre.py", "nmos_code_pre.py", "pmos_code_pre.py"):
+        (tmp_path / name).mkdir()
+    script = ("from birail.kits import get_kit\n"
+              "from birail.layout.sg13g2 import load_pcells\n"
+              "load_pcells(get_kit('sg13g2'))\n"
+              "print('loaded')\n")
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=120,
+                            env=dict(os.environ, TMPDIR=str(tmp_path)))
+    print(f"\nsg13g2 PCells with the shared temporary names blocked: {result.stdout.strip() or result.stderr[-300:]}")
+    assert result.returncode == 0 and "loaded" in result.stdout

@@ -2,7 +2,9 @@
 from __future__ import annotations
 
 import math
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -24,10 +26,20 @@ def load_pcells(kit) -> None:
     # Keep bytecode out of the kit unless the caller chose a cache folder
     quiet = sys.dont_write_bytecode
     sys.dont_write_bytecode = quiet or sys.pycache_prefix is None
+
+    # Give the kit's preprocessor a temporary folder of this process's own
+    # The PCell library writes each preprocessed module under a fixed name in
+    # the temporary folder and deletes it after the import, so two processes
+    # that load it at once can delete each other's file.
+    shared = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="birail-pcells-")
+    tempfile.tempdir = private
     try:
         import sg13g2_pycell_lib  # noqa: F401
     finally:
         sys.dont_write_bytecode = quiet
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     if db.Library.library_by_name(sg13g2.PCELL_LIBRARY) is None:
         raise KitError(f"the kit's PCell library {sg13g2.PCELL_LIBRARY} did not load")
 
