@@ -60,19 +60,19 @@ signoff's faults check applies each patch of `tests/faults/` to a copy of the pr
 
 The specification gives a whole CI run 60 minutes. A CI machine may have only 2 cores, so the design plans for `make test` to stay under 100 core-minutes, which leaves the rest of the 120 for the install and for a slower machine. `.ci/run` prints its elapsed time as its last line, and `make test` prints the name and result of each test.
 
-The times below come from `signoff run` at commit 453ac62, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it, and the whole run is the wall time of the command.
+The times below come from `signoff run` at commit 6b0f330, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it, and the whole run is the wall time of the command.
 
 | check | SKY130, 8 cores | SKY130, 2 cores | SG13G2, 8 cores | SG13G2, 2 cores |
 |---|---|---|---|---|
 | lock | 0 s | 0 s | 0 s | 0 s |
-| drc | 3 s | 5 s | 6 s | 12 s |
-| lvs | 1 s | 5 s | 1 s | 6 s |
-| pex | 1 s | 5 s | 1 s | 6 s |
+| drc | 4 s | 6 s | 5 s | 10 s |
+| lvs | 1 s | 6 s | 1 s | 5 s |
+| pex | 1 s | 6 s | 1 s | 5 s |
 | spec | 0 s | 0 s | 0 s | 0 s |
-| faults | 13 s | 31 s | 22 s | 36 s |
-| whole run | 16.4 s | 36.1 s | 28.8 s | 47.9 s |
+| faults | 17 s | 36 s | 22 s | 36 s |
+| whole run | 21.2 s | 42.8 s | 28.0 s | 47.3 s |
 
-A clean clone of commit 1b4a1ef ran `.ci/run` in 201 s on 8 cores and in 230 s held to 2 cores. The pytest tests took 97 s of that on both, and most of the rest went to installing the virtual environment and to `signoff run`. The faults check of that run took 13 s on SKY130 and 17 s on SG13G2 with 8 cores, and 31 s on each kit with 2. Of the tests, `tests/test_model_kit.py` and `tests/test_equalize.py` take longest, since they run both kits' transistor models.
+A clean clone of commit e2ce28c ran `.ci/run` in 200 s on 8 cores and in 250 s held to 2 cores. The pytest tests took 108 s of that on 8 cores and 116 s on 2, and most of the rest went to installing the virtual environment and to `signoff run`. Of the tests, `tests/test_model_kit.py` and `tests/test_equalize.py` take longest, since they run both kits' transistor models. The benches and the study that `make decision-bench` and `make mismatch-study` run stay outside CI. The decision bench's 16 runs took about 40 s one at a time, and the study about 8 minutes on 4 cores, at commit aa28b26.
 
 ## Cells
 
