@@ -239,10 +239,8 @@ def draw_guarded_rows(drawer: Drawer, name: str, rows: list[list[Device]], ports
             raise KitError(f"a guarded row holds one device kind, got {', '.join(sorted(kinds))}")
 
     # Draw each row in a scratch cell to learn its extent
-    names = layer_names(drawer)
     margin = max(rule("diff_space_tap"), rule("metal1_space") + rule("metal1_width"))
     drawn = []
-    left = 0.0
     for devices in rows:
         kind = devices[0].kind
         scratch = drawer.layout.create_cell(f"{name}_{kind}_row")
@@ -254,7 +252,7 @@ def draw_guarded_rows(drawer: Drawer, name: str, rows: list[list[Device]], ports
     # Seat each row in its ring, side by side
     rings = []
     stubs: list[Stub] = []
-    for index, (kind, scratch, row) in enumerate(drawn):
+    for kind, scratch, row in drawn:
         extent = row_box(drawer, scratch)
         if rings:
             previous = rings[-1]
@@ -303,10 +301,9 @@ def draw_guarded_rows(drawer: Drawer, name: str, rows: list[list[Device]], ports
         for stub in row.stubs:
             moved = Stub(stub.net, stub.x + shift, stub.y + lift)
             if stub.net == rail:
-                top = ring_top
                 drawer.metal(cell, 2, db.DBox(moved.x - line_half(drawer), moved.y,
-                                              moved.x + line_half(drawer), top))
-                drawer.via1(cell, moved.x, top)
+                                              moved.x + line_half(drawer), ring_top))
+                drawer.via1(cell, moved.x, ring_top)
             else:
                 stubs.append(moved)
     cell.flatten(-1, True)

@@ -10,9 +10,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from birail.kits import known_kits
+from birail.measure.raw import MeasureError, read_transient
 
 # Equalized levels of pairs 1 to 4 as fractions of VCC
 # These are the ladder model's kit table (Ladder model, section "Results on
@@ -47,10 +47,6 @@ STOP_NS = ENABLE_AT_NS + ENABLE_NS + RESET_NS
 DECK_NAME = "decision.sp"
 RAW_NAME = "decision.raw"
 LOG_NAME = "decision.log"
-
-
-class MeasureError(ValueError):
-    """A run or a raw file that gives no figure, or a latch that does not decide."""
 
 
 @dataclass(frozen=True)
@@ -163,39 +159,7 @@ def simulate(folder: Path) -> Path:
 
 def read_waves(path: Path, latch: LatchType) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Time in ns and every saved vector, in volts and amperes."""
-    if not path.is_file():
-        raise MeasureError(f"no raw file at {path}")
-
-    # Read the header and the saved vectors
-    # Catch every failure of the reader, since spicelib meets a damaged file
-    # with assertions, index and key errors as well as its own exception.
-    wanted = vectors(latch)
-    try:
-        raw = RawRead(path, traces_to_read=wanted, dialect="ngspice", verbose=False)
-        names = [name.lower() for name in raw.get_trace_names()]
-    except Exception as error:
-        raise MeasureError(f"cannot read {path}: {type(error).__name__}: {error}") from None
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path} holds no transient, its first vector is {names[:1]}")
-    missing = [name for name in wanted if name not in names]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-
-    # Check the points against the header
-    try:
-        time = np.asarray(raw.get_axis(), dtype=float)
-        waves = {name: np.asarray(raw.get_wave(name), dtype=float) for name in wanted}
-        points = int(raw.nPoints)
-    except Exception as error:
-        raise MeasureError(f"cannot read {path}: {type(error).__name__}: {error}") from None
-    if points < 2:
-        raise MeasureError(f"{path} holds {points} points, too few for a transient")
-    if any(len(values) != points for values in (time, *waves.values())):
-        raise MeasureError(f"{path} holds fewer points than its header gives ({points})")
-    if not all(np.all(np.isfinite(values)) for values in (time, *waves.values())):
-        raise MeasureError(f"{path} holds a value that is not a finite number")
-    if time[0] != 0 or np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path} has a time axis that does not run upward from 0")
+    time, waves = read_transient(path, vectors(latch))
 
     # Allow for the rounding of the last step
     if time[-1] < STOP_NS * 1e-9 * (1 - 1e-6):

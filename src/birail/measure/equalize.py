@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
+
+from .raw import MeasureError, read_transient
 
 RESIDUE_LIMIT_MV = 5.0
 EQUALIZE_NS = 10.0
@@ -23,48 +24,13 @@ PAIRS = (2, 3)
 CASES = tuple(f"pair{pair}_{start}" for pair in PAIRS for start in ("high", "low"))
 
 
-class MeasureError(ValueError):
-    """A raw file that gives no figure, or a decay that gives no time constant."""
-
-
 def vectors() -> list[str]:
     return [f"v({case}_{line})" for case in CASES for line in ("bl", "blb")]
 
 
 def read_lines(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Time in ns and the differential V(BL) - V(BLB) of every case in mV."""
-    if not path.is_file():
-        raise MeasureError(f"no raw file at {path}")
-
-    # Read the header and the eight lines
-    # Catch every failure of the reader, since spicelib meets a damaged file
-    # with assertions, index and key errors as well as its own exception.
-    try:
-        raw = RawRead(path, traces_to_read=vectors(), dialect="ngspice", verbose=False)
-        names = [name.lower() for name in raw.get_trace_names()]
-    except Exception as error:
-        raise MeasureError(f"cannot read {path}: {type(error).__name__}: {error}") from None
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path} holds no transient, its first vector is {names[:1]}")
-    missing = [name for name in vectors() if name not in names]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
-
-    # Check the points against the header
-    try:
-        time = np.asarray(raw.get_axis(), dtype=float)
-        waves = {name: np.asarray(raw.get_wave(name), dtype=float) for name in vectors()}
-        points = int(raw.nPoints)
-    except Exception as error:
-        raise MeasureError(f"cannot read {path}: {type(error).__name__}: {error}") from None
-    if points < 2:
-        raise MeasureError(f"{path} holds {points} points, too few for a transient")
-    if any(len(values) != points for values in (time, *waves.values())):
-        raise MeasureError(f"{path} holds fewer points than its header gives ({points})")
-    if not all(np.all(np.isfinite(values)) for values in (time, *waves.values())):
-        raise MeasureError(f"{path} holds a value that is not a finite number")
-    if time[0] != 0 or np.any(np.diff(time) < 0):
-        raise MeasureError(f"{path} has a time axis that does not run upward from 0")
+    time, waves = read_transient(path, vectors())
     if time[-1] < EQUALIZE_NS * 1e-9:
         raise MeasureError(f"{path} ends at {time[-1] * 1e9:.3f} ns, before the {EQUALIZE_NS:g} ns of equalize")
 
