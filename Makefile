@@ -4,7 +4,7 @@ KITS := sky130 sg13g2
 PYTHON := .venv/bin/python
 RUN := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON)
 
-.PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench decision-bench mismatch-study clean
+.PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench decision-bench mismatch-study monte-carlo clean
 
 all: cells
 
@@ -104,6 +104,21 @@ decision-bench:
 mismatch-study: setup
 	@# Run four ngspice runs at once, one thread each
 	$(RUN) -m birail.measure.mismatch --jobs 4
+
+monte-carlo: SAMPLES = 200
+monte-carlo: JOBS = 4
+monte-carlo: cells
+	@mkdir -p build/monte-carlo
+	@# Run the offset bench's samples at tt on each kit, then read every sample's log
+	@# signoff sim exits non-zero when a row misses, which is a result here and
+	@# not a failure. The study itself fails on any sample without its figures.
+	@for kit in $(KITS); do \
+		echo "signoff sim signoff/crrom_$$kit.toml offset --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/monte-carlo/$$kit"; \
+		signoff sim signoff/crrom_$$kit.toml offset --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/monte-carlo/$$kit \
+			> build/monte-carlo/$$kit.log 2>&1; \
+		grep '^row ' build/monte-carlo/$$kit.log | sed 's/^/  /'; \
+	done
+	$(RUN) -m birail.measure.monte_carlo --samples $(SAMPLES)
 
 clean:
 	rm -rf build

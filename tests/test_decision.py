@@ -17,6 +17,7 @@ from birail.kits import get_kit
 from birail.kits.base import ONE_THREAD
 from birail.measure import decision
 from birail.measure.decision import EDGE_NS, ENABLE_AT_NS, PARTED_SHARE, STEP_NS, STOP_NS, TYPES
+from birail.measure.levels import LEVELS
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE_FOLDER = ROOT / "tests" / "cases" / "decision"
@@ -269,17 +270,18 @@ def test_no_energy_away_from_tt(tmp_path):
     print("\nideal nmos latch at ss_cold")
     code, figures, said = command(prepare(tmp_path, ideal_netlist(1.0), models=False, corner="ss_cold"), "nmos")
     assert code == 0 and not said
-    assert figures["nmos_pair1_common_mode_v"] == pytest.approx(decision.LEVELS[(KIT, "ss_cold")][0] * VOLTS, abs=1e-4)
+    assert figures["nmos_pair1_common_mode_v"] == pytest.approx(LEVELS[(KIT, "ss_cold")][0] * VOLTS, abs=1e-4)
     assert "nmos_slowest_resolve_ns" in figures
     assert not [name for name in figures if "energy" in name]
 
 
 def test_corner_without_levels(tmp_path):
-    print("\nrun at ff_hot, where the model gives no levels")
-    code, figures, said = command(prepare(tmp_path, strongarm_netlist(), models=False, corner="ff_hot"), "nmos")
+    print("\nrun at slow_hot, a corner the level table lacks")
+    settings = prepare(tmp_path, strongarm_netlist(), models=False) | {"SIGNOFF_CORNER": "slow_hot"}
+    code, figures, said = command(settings, "nmos")
     assert code != 0 and not figures
-    assert said == [f"decision: the ladder model gives no pair levels for {KIT} at ff_hot, only at tt and ss_cold, "
-                    f"so the bench has no common mode there"]
+    assert said == [f"decision: the ladder model gives no pair levels for {KIT} at slow_hot, only at tt, ss_cold "
+                    f"and ff_hot, so the bench has no common mode there"]
     assert not (tmp_path / decision.DECK_NAME).exists()
 
 

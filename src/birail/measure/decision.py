@@ -12,19 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from birail.kits import known_kits
+from birail.measure.levels import pair_levels
 from birail.measure.raw import MeasureError, read_transient
-
-# Equalized levels of pairs 1 to 4 as fractions of VCC
-# These are the ladder model's kit table (Ladder model, section "Results on
-# the kits"), from python -m birail.model --pairs 4 --kit KIT --corner C
-# --word-line-ns 12 at commit 1642b89. The model gives no ff_hot levels, so a
-# run at a corner missing here fails rather than guess a common mode.
-LEVELS = {
-    ("sky130", "tt"): (0.846, 0.596, 0.396, 0.146),
-    ("sky130", "ss_cold"): (0.854, 0.619, 0.369, 0.136),
-    ("sg13g2", "tt"): (0.858, 0.609, 0.394, 0.143),
-    ("sg13g2", "ss_cold"): (0.869, 0.639, 0.363, 0.132),
-}
 
 INPUT_MV = 40.0
 PARTED_SHARE = 0.9
@@ -77,15 +66,6 @@ TYPES = {
 }
 
 
-def levels(kit_name: str, corner: str) -> tuple[float, float, float, float]:
-    try:
-        return LEVELS[(kit_name, corner)]
-    except KeyError:
-        corners = [name for kit, name in LEVELS if kit == kit_name]
-        raise MeasureError(f"the ladder model gives no pair levels for {kit_name} at {corner}, only at "
-                           f"{' and '.join(corners)}, so the bench has no common mode there") from None
-
-
 def vectors(latch: LatchType) -> list[str]:
     names = [f"v({latch.enable})"]
     for case in latch.cases():
@@ -96,7 +76,7 @@ def vectors(latch: LatchType) -> list[str]:
 
 def deck(kit_name: str, latch: LatchType, corner: str, vdd: float, header: Path, netlist: Path) -> str:
     """The ngspice deck of the four cases side by side."""
-    common = levels(kit_name, corner)
+    common = pair_levels(kit_name, corner)
     enable_level = vdd * (1 - latch.enable_rest)
     rest_level = vdd * latch.enable_rest
     edge = [(0.0, rest_level), (ENABLE_AT_NS, rest_level), (ENABLE_AT_NS + EDGE_NS, enable_level),
@@ -284,7 +264,7 @@ def run(kit_name: str, latch: LatchType, raw: Path | None) -> list[tuple[str, st
         vdd = float(setting("VDD"))
     except ValueError:
         raise MeasureError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number of volts") from None
-    levels(kit_name, corner)
+    pair_levels(kit_name, corner)
     if raw is not None:
         return measure(raw, latch, corner, vdd)
 
