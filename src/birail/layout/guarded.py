@@ -223,12 +223,14 @@ def rail_net(kind: str) -> str:
     return {"nmos": "VSS", "pmos": "VDD"}[kind]
 
 
-def draw_guarded_rows(drawer: Drawer, name: str, rows: list[list[Device]], ports: list[str]) -> db.Cell:
+def draw_guarded_rows(drawer: Drawer, name: str, rows: list[list[Device]], ports: list[str],
+                      matched: tuple[tuple[str, str], ...] = ()) -> db.Cell:
     """Draw device rows side by side, each in its guard ring, under a channel of first-metal tracks.
 
     Each row holds devices of one kind. A landing or gate on the row's
     rail ties to its ring, and every other terminal rises on second metal
-    across the ring to the track of its net.
+    across the ring to the track of its net. The two tracks of each
+    matched pair of nets run over the same span.
     """
     rule = drawer.kit.rule
     snap = drawer.kit.snap
@@ -319,9 +321,10 @@ def draw_guarded_rows(drawer: Drawer, name: str, rows: list[list[Device]], ports
     y = max(ring.outer.top for ring in rings) + space + shield_half
     shields = [snap(y)]
     tracks = {}
+    partners = {first: second for first, second in matched} | {second: first for first, second in matched}
     for net in nets:
         y = snap(y + shield_half + space + half)
-        xs = [stub.x for stub in stubs if stub.net == net]
+        xs = [stub.x for stub in stubs if stub.net in (net, partners.get(net))]
         reach = rule("via1_size") / 2 + rule("metal1_enclose_via1_end")
         length = max(max(xs) - min(xs) + 2 * reach, rule("metal1_area") / (2 * half))
         middle = (max(xs) + min(xs)) / 2

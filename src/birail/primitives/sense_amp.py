@@ -11,6 +11,7 @@ from ..layout.guarded import Device, draw_guarded_rows
 from .common import Sizes, body_net, drawer_for, module
 
 OTHER = {"nmos": "pmos", "pmos": "nmos"}
+MATCHED = (("INP", "INN"), ("OUTP", "OUTN"), ("X", "Y"))
 
 
 @dataclass(frozen=True)
@@ -126,7 +127,7 @@ class SenseAmp:
 
     def draw(self, kit: Kit, drawer, name: str) -> db.Cell:
         self.check(kit)
-        return draw_guarded_rows(drawer, name, self.rows, self.ports)
+        return draw_guarded_rows(drawer, name, self.rows, self.ports, MATCHED)
 
     def layout(self, kit: Kit, name: str) -> db.Layout:
         layout = db.Layout()
