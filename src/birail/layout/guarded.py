@@ -1,6 +1,7 @@
 """Device rows in guard rings, under a channel of tracks."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -76,13 +77,32 @@ def shape_extents(drawer: Drawer, draw) -> dict[tuple[int, int], db.DBox]:
     return extents
 
 
+def stub_offset(drawer: Drawer, width: float) -> float:
+    """Distance from a device's centre to the stub of each landing.
+
+    The stubs sit a quarter of the width either side of the centre, or
+    further out on a narrow device, so that the two stubs and their vias
+    keep the second-metal space between them.
+    """
+    grid = drawer.kit.grid
+    quarter = round(round(width / 4 / grid) * grid, 6)
+    least = line_half(drawer) + drawer.kit.rule("metal2_space") / 2
+    return max(quarter, round(math.ceil(round(least / grid, 6)) * grid, 6))
+
+
 def contact_offset(drawer: Drawer, device: Device) -> float:
-    """Distance from a device's centre to its gate contact, clear of its landings."""
+    """Distance from a device's centre to its gate contact, clear of its landings and their stub vias."""
     kit, rule = drawer.kit, drawer.kit.rule
     names = layer_names(drawer)
     side = 1 if device.mirrored else -1
-    transistor = shape_extents(drawer, lambda scratch, cell: scratch.mos(cell, device.kind, device.width,
-                                                                          device.length, 0.0, 0.0))
+
+    def draw_transistor(scratch, cell):
+        terminals = scratch.mos(cell, device.kind, device.width, device.length, 0.0, 0.0)
+        offset = stub_offset(drawer, device.width)
+        scratch.via1(cell, side * offset, terminals.source.center().y)
+        scratch.via1(cell, -side * offset, terminals.drain.center().y)
+
+    transistor = shape_extents(drawer, draw_transistor)
     contact = shape_extents(drawer, lambda scratch, cell: gate_contact(scratch, cell, 0.0, 0.0, side))
 
     def reach(layer, space: float) -> float:
@@ -142,12 +162,12 @@ def draw_device(drawer: Drawer, cell: db.Cell, device: Device, x: float, gate_y:
                   db.DBox(contact_x, gate_y, contact_x, gate_y))
 
 
-def stub_positions(placed: Placed, grid: float) -> tuple[float, float]:
+def stub_positions(drawer: Drawer, placed: Placed) -> tuple[float, float]:
     """The x of the stubs on the landings below and above the gate, mirrored with the device."""
-    quarter = round(round(placed.device.width / 4 / grid) * grid, 6)
+    offset = stub_offset(drawer, placed.device.width)
     if placed.device.mirrored:
-        return placed.x + quarter, placed.x - quarter
-    return placed.x - quarter, placed.x + quarter
+        return placed.x + offset, placed.x - offset
+    return placed.x - offset, placed.x + offset
 
 
 def layer_extents(drawer: Drawer, device: Device) -> dict[tuple[int, int], db.DBox]:
@@ -155,7 +175,7 @@ def layer_extents(drawer: Drawer, device: Device) -> dict[tuple[int, int], db.DB
     def draw(scratch, cell):
         placed = draw_device(scratch, cell, device, 0.0, 0.0)
         ys = (placed.bottom.center().y, placed.top.center().y)
-        for x, y in zip(stub_positions(placed, drawer.kit.grid), ys):
+        for x, y in zip(stub_positions(scratch, placed), ys):
             scratch.via1(cell, x, y)
     return shape_extents(drawer, draw)
 
@@ -198,7 +218,7 @@ def draw_device_row(drawer: Drawer, cell: db.Cell, devices: list[Device], left: 
         row.devices.append(placed)
 
         # Note the stubs of every landing off the rail, and of the gate
-        bottom_x, top_x = stub_positions(placed, drawer.kit.grid)
+        bottom_x, top_x = stub_positions(drawer, placed)
         for net, stub_x, landing in ((device.bottom, bottom_x, placed.bottom), (device.top, top_x, placed.top)):
             if net != rail:
                 drawer.via1(cell, stub_x, landing.center().y)

@@ -28,15 +28,15 @@ SIZES = {
 SENSE_AMPS = {
     "sky130": {
         "nmos": SenseAmp("nmos", SenseAmpSizes(
-            input=Sizes(1.5, 0.4), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
+            input=Sizes(1.5, 0.4), latch=Sizes(2.0, 0.5), load=Sizes(1.0, 0.25),
             reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.25), short=Sizes(1.0, 0.25))),
         "pmos": SenseAmp("pmos", SenseAmpSizes(
-            input=Sizes(3.5, 0.6), latch=Sizes(1.0, 0.35), load=Sizes(1.0, 0.25),
+            input=Sizes(3.5, 0.6), latch=Sizes(2.0, 0.7), load=Sizes(1.0, 0.25),
             reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.35), short=Sizes(1.0, 0.25)), low_threshold=True),
     },
     "sg13g2": {
         "nmos": SenseAmp("nmos", SenseAmpSizes(
-            input=Sizes(1.25, 0.4), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
+            input=Sizes(1.25, 0.4), latch=Sizes(2.0, 0.5), load=Sizes(1.0, 0.25),
             reset=Sizes(1.0, 0.25), tail=Sizes(2.0, 0.25), short=Sizes(1.0, 0.25))),
         "pmos": SenseAmp("pmos", SenseAmpSizes(
             input=Sizes(1.5, 0.3), latch=Sizes(1.0, 0.25), load=Sizes(1.0, 0.25),
