@@ -1,6 +1,11 @@
 """Cells built once for the test session."""
 from __future__ import annotations
 
+import os
+import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,6 +15,8 @@ from birail.kits import get_kit
 from birail.primitives import cells
 
 KITS = ["sky130", "sg13g2"]
+ROOT = Path(__file__).resolve().parents[1]
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
 class BuiltViews:
@@ -76,3 +83,22 @@ def kit_cells(*kinds: str) -> list[tuple[str, str]]:
     """Every (kit, cell) pair, or those whose cell name starts with one of kinds."""
     return [(kit_name, cell_name) for kit_name in KITS for cell_name in cells(get_kit(kit_name))
             if not kinds or cell_name.startswith(kinds)]
+
+
+def bench_command(module: str, arguments: list[str], settings: dict[str, str]) -> tuple[int, dict[str, float], list[str]]:
+    """Exit code, figures and other lines of a command bench, run as signoff runs it."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    done = subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, capture_output=True, text=True,
+                          env=os.environ | settings | {"PYTHONPATH": str(ROOT / "src"), "OMP_NUM_THREADS": "1"})
+    figures, others = {}, []
+    for line in (done.stdout + done.stderr).splitlines():
+        found = re.fullmatch(rf"(\w+) = ({NUMBER})", line)
+        if found:
+            figures[found[1]] = float(found[2])
+        else:
+            others.append(line)
+    print(f"  exit {done.returncode}, {len(figures)} figures")
+    for line in others:
+        print(f"  said: {line}")
+    return done.returncode, figures, others

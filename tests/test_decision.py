@@ -4,9 +4,7 @@ from __future__ import annotations
 import math
 import os
 import re
-import shutil
 import subprocess
-import sys
 from pathlib import Path
 from string import Template
 
@@ -18,6 +16,8 @@ from birail.kits.base import ONE_THREAD
 from birail.measure import decision
 from birail.measure.decision import EDGE_NS, ENABLE_AT_NS, PARTED_SHARE, STEP_NS, STOP_NS, TYPES
 from birail.measure.levels import LEVELS
+
+from conftest import bench_command
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE_FOLDER = ROOT / "tests" / "cases" / "decision"
@@ -70,23 +70,7 @@ def prepare(folder: Path, netlist: str, models: bool, corner: str = "tt") -> dic
 
 def command(settings: dict[str, str], latch: str, raw: Path | None = None) -> tuple[int, dict[str, float], list[str]]:
     """Exit code, figures and other lines of the bench's command."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
-    arguments = ["--kit", KIT, "--type", latch, *(["--raw", str(raw)] if raw else [])]
-    done = subprocess.run([sys.executable, "-m", "birail.measure.decision", *arguments], cwd=ROOT,
-                          capture_output=True, text=True,
-                          env=os.environ | settings | {"PYTHONPATH": str(ROOT / "src"), "OMP_NUM_THREADS": "1"})
-    figures, others = {}, []
-    for line in (done.stdout + done.stderr).splitlines():
-        found = re.fullmatch(rf"(\w+) = ({NUMBER})", line)
-        if found:
-            figures[found[1]] = float(found[2])
-        else:
-            others.append(line)
-    print(f"  exit {done.returncode}, {len(figures)} figures")
-    for line in others:
-        print(f"  said: {line}")
-    return done.returncode, figures, others
+    return bench_command("birail.measure.decision", ["--kit", KIT, "--type", latch, *(["--raw", str(raw)] if raw else [])], settings)
 
 
 def ngspice(folder: Path, deck: str) -> str:

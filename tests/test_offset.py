@@ -3,9 +3,7 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
-import sys
 import time
 import tomllib
 from pathlib import Path
@@ -21,6 +19,8 @@ from birail.measure.levels import pair_levels
 from birail.measure.offset import (BRACKET_MV, EDGE_NS, ENABLE_AT_NS, ENABLES, KINDS, LANES, STEP_NS, STEPS,
                                    WINDOW_NS)
 from birail.measure.raw import read_transient
+
+from conftest import bench_command
 
 ROOT = Path(__file__).resolve().parents[1]
 LATCH_TEMPLATE = ROOT / "tests" / "cases" / "decision" / "ideal_latch.spice"
@@ -92,23 +92,7 @@ def prepare(folder: Path, netlist: str, seed: int | None = None) -> dict[str, st
 
 def command(settings: dict[str, str], raw: Path | None = None) -> tuple[int, dict[str, float], list[str]]:
     """Exit code, figures and other lines of the bench's command."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
-    arguments = ["--kit", KIT, *(["--raw", str(raw)] if raw else [])]
-    done = subprocess.run([sys.executable, "-m", "birail.measure.offset", *arguments], cwd=ROOT,
-                          capture_output=True, text=True,
-                          env=os.environ | settings | {"PYTHONPATH": str(ROOT / "src"), "OMP_NUM_THREADS": "1"})
-    figures, others = {}, []
-    for line in (done.stdout + done.stderr).splitlines():
-        found = re.fullmatch(rf"(\w+) = ({NUMBER})", line)
-        if found:
-            figures[found[1]] = float(found[2])
-        else:
-            others.append(line)
-    print(f"  exit {done.returncode}, {len(figures)} figures")
-    for line in others:
-        print(f"  said: {line}")
-    return done.returncode, figures, others
+    return bench_command("birail.measure.offset", ["--kit", KIT, *(["--raw", str(raw)] if raw else [])], settings)
 
 
 def ngspice(folder: Path, deck: str, name: str = "check") -> str:

@@ -2,9 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from birail.kits import known_kits
+from birail.measure.bench import corner_and_supply, report, run_files, simulate
 from birail.measure.levels import pair_levels
 from birail.measure.raw import MeasureError, read_transient
 
@@ -112,29 +110,6 @@ def deck(kit_name: str, latch: LatchType, corner: str, vdd: float, header: Path,
               f".tran {STEP_NS:g}n {STOP_NS:g}n 0 {STEP_NS:g}n", "",
               ".control", f"save {saved}", "run", f"write {RAW_NAME} {saved}", ".endc", "", ".end", ""]
     return "\n".join(lines)
-
-
-def simulate(folder: Path) -> Path:
-    """Run the deck in its folder and return the raw file."""
-    raw = folder / RAW_NAME
-    raw.unlink(missing_ok=True)
-    log = folder / LOG_NAME
-
-    # Keep ngspice's printout out of the command's own output
-    # signoff reads every line of that output for figures and errors.
-    try:
-        done = subprocess.run(["ngspice", "-b", DECK_NAME], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
-    except OSError as error:
-        raise MeasureError(f"ngspice did not start: {error}") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {log}")
-    errors = re.findall(r"(?mi)^\s*((?:error|fatal)\b.*)$", text)
-    if errors:
-        raise MeasureError(f"ngspice reported '{errors[0].strip()}'; see {log}")
-    return raw
 
 
 def read_waves(path: Path, latch: LatchType) -> tuple[np.ndarray, dict[str, np.ndarray]]:
@@ -250,35 +225,17 @@ def measure(path: Path, latch: LatchType, corner: str, vdd: float) -> list[tuple
     return figures
 
 
-def setting(name: str) -> str:
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise MeasureError(f"SIGNOFF_{name} is not set; run under signoff, which sets it")
-    return value
-
-
 def run(kit_name: str, latch: LatchType, raw: Path | None) -> list[tuple[str, str]]:
     """Figures of one corner, from a run of the deck or from a raw file given."""
-    corner = setting("CORNER")
-    try:
-        vdd = float(setting("VDD"))
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number of volts") from None
+    corner, vdd = corner_and_supply()
     pair_levels(kit_name, corner)
     if raw is not None:
         return measure(raw, latch, corner, vdd)
 
     # Write the deck and run it
-    # ngspice runs in the run folder, so the deck names every file by its whole
-    # path. signoff points SPICE_USERINIT_DIR at the start-up file that holds
-    # ngspice to one thread and loads the kit's compiled models.
-    folder = Path(setting("DIR")).resolve()
-    header, netlist = Path(setting("HEADER")).resolve(), Path(setting("NETLIST")).resolve()
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        raise MeasureError("SPICE_USERINIT_DIR is not set, so ngspice would start without its one-thread "
-                           "start-up file; run under signoff, which sets it")
-    (folder / DECK_NAME).write_text(deck(kit_name, latch, corner, vdd, header, netlist))
-    return measure(simulate(folder), latch, corner, vdd)
+    files = run_files()
+    (files.folder / DECK_NAME).write_text(deck(kit_name, latch, corner, vdd, files.header, files.netlist))
+    return measure(simulate(files.folder, DECK_NAME, RAW_NAME, LOG_NAME), latch, corner, vdd)
 
 
 def main(arguments: list[str] | None = None) -> int:
@@ -288,15 +245,7 @@ def main(arguments: list[str] | None = None) -> int:
     parser.add_argument("--type", required=True, choices=sorted(TYPES))
     parser.add_argument("--raw", type=Path, help="measure this raw file instead of running the deck")
     options = parser.parse_args(arguments)
-    try:
-        figures = run(options.kit, TYPES[options.type], options.raw)
-    except MeasureError as error:
-        for line in str(error).split("\n"):
-            print("decision: " + " ".join(line.split()))
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
-    return 0
+    return report("decision", lambda: run(options.kit, TYPES[options.type], options.raw))
 
 
 if __name__ == "__main__":

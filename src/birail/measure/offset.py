@@ -2,9 +2,7 @@
 from __future__ import annotations
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from birail.kits import known_kits
+from birail.measure.bench import corner_and_supply, report, run_files, simulate
 from birail.measure.levels import pair_levels
 from birail.measure.raw import MeasureError
 
@@ -156,29 +155,6 @@ def control() -> list[str]:
     return lines
 
 
-def simulate(folder: Path) -> Path:
-    """Run the deck in its folder and return the raw file."""
-    raw = folder / RAW_NAME
-    raw.unlink(missing_ok=True)
-    log = folder / LOG_NAME
-
-    # Keep ngspice's printout out of the command's own output
-    # signoff reads every line of that output for figures and errors.
-    try:
-        done = subprocess.run(["ngspice", "-b", DECK_NAME], cwd=folder, capture_output=True, text=True,
-                              env=os.environ | {"OMP_NUM_THREADS": "1"})
-    except OSError as error:
-        raise MeasureError(f"ngspice did not start: {error}") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {log}")
-    errors = re.findall(r"(?mi)^\s*((?:error|fatal)\b.*)$", text)
-    if errors:
-        raise MeasureError(f"ngspice reported '{errors[0].strip()}'; see {log}")
-    return raw
-
-
 def read_table(path: Path) -> dict[str, np.ndarray]:
     """Every column of the step table, from ngspice's text raw file."""
     if not path.is_file():
@@ -284,35 +260,17 @@ def measure(path: Path, corner: str, kit_name: str, vdd: float) -> list[tuple[st
     return figures
 
 
-def setting(name: str) -> str:
-    value = os.environ.get(f"SIGNOFF_{name}")
-    if not value:
-        raise MeasureError(f"SIGNOFF_{name} is not set; run under signoff, which sets it")
-    return value
-
-
 def run(kit_name: str, raw: Path | None) -> list[tuple[str, str]]:
     """Figures of one corner and sample, from a run of the deck or from a raw file given."""
-    corner = setting("CORNER")
-    try:
-        vdd = float(setting("VDD"))
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number of volts") from None
+    corner, vdd = corner_and_supply()
     pair_levels(kit_name, corner)
     if raw is not None:
         return measure(raw, corner, kit_name, vdd)
 
     # Write the deck and run it
-    # ngspice runs in the run folder, so the deck names every file by its whole
-    # path. signoff points SPICE_USERINIT_DIR at the start-up file that holds
-    # ngspice to one thread and loads the kit's compiled models.
-    folder = Path(setting("DIR")).resolve()
-    header, netlist = Path(setting("HEADER")).resolve(), Path(setting("NETLIST")).resolve()
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        raise MeasureError("SPICE_USERINIT_DIR is not set, so ngspice would start without its one-thread "
-                           "start-up file; run under signoff, which sets it")
-    (folder / DECK_NAME).write_text(deck(kit_name, corner, vdd, header, netlist))
-    return measure(simulate(folder), corner, kit_name, vdd)
+    files = run_files()
+    (files.folder / DECK_NAME).write_text(deck(kit_name, corner, vdd, files.header, files.netlist))
+    return measure(simulate(files.folder, DECK_NAME, RAW_NAME, LOG_NAME), corner, kit_name, vdd)
 
 
 def main(arguments: list[str] | None = None) -> int:
@@ -322,15 +280,7 @@ def main(arguments: list[str] | None = None) -> int:
     parser.add_argument("--kit", required=True, choices=known_kits())
     parser.add_argument("--raw", type=Path, help="measure this raw file instead of running the deck")
     options = parser.parse_args(arguments)
-    try:
-        figures = run(options.kit, options.raw)
-    except MeasureError as error:
-        for line in str(error).split("\n"):
-            print("offset: " + " ".join(line.split()))
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
-    return 0
+    return report("offset", lambda: run(options.kit, options.raw))
 
 
 if __name__ == "__main__":
