@@ -146,12 +146,12 @@ Ordinary operation
      - medium
      - The offset bench judges each latch at both of its common modes and
        reports the larger offset (section "Read path").
-     - Planned. The rows ``offset_nmos`` and ``offset_pmos`` take the larger
-       of the two offsets, and the decision bench runs both latch types at
-       both common modes. The sense amplifiers come in build step 3 and the
-       offset bench in build step 6. They stay open as
-       ``plan:cell:*/sense_amp_*``, ``plan:bench:decision`` and
-       ``crrom_*:spec:offset_*``.
+     - Covered. The offset bench finds each latch's offset at both of its
+       common modes in one run a sample and prints both, and the rows
+       ``offset_nmos`` and ``offset_pmos`` judge the one of larger magnitude.
+       Both rows pass at tt, ss_cold and ff_hot on both kits in ``signoff
+       run``, and ``doc/sense-amp.md`` gives the figures of each common mode
+       and the runs that made them.
    * - O-c, bit lines labelled in the top cell
      - Without labels the eight bit lines have no names in the extracted
        netlist of the block, so a bench cannot probe them after extraction or
@@ -255,11 +255,13 @@ Budgets
      - medium
      - The area of the input pair is chosen from the kit's mismatch data for a
        3 sigma offset of at most 25 mV (section "Read path").
-     - Planned. The row ``offset_pmos`` judges the latch, and the
-       ``quarter_width_input`` fault must make an offset row fail. The sense
-       amplifiers come in build step 3 and the offset bench and faults in
-       build step 6. They stay open as ``plan:cell:*/sense_amp_*``,
-       ``crrom_*:spec:offset_*`` and ``plan:fault:quarter_width_input``.
+     - Covered. The row ``offset_pmos`` passes on both kits at every corner.
+       The ``quarter_width_input`` fault draws one input device of the NMOS
+       type on SKY130 and of the PMOS type on SG13G2 at a quarter of its
+       width, and ``signoff run`` shows it failing that type's offset row. The
+       SKY130 PMOS type needed 4.2 um² a device, not 2 um², since its
+       low-threshold device matches worse than the standard one
+       (``doc/sense-amp.md``).
    * - B-b, parallel devices for the inner pairs
      - The multiplexer and equalize devices of pairs 2 and 3 carry levels near
        VCC/2. At ss_cold on SG13G2 a single device there may not settle within
@@ -556,11 +558,11 @@ array cells with ideal drivers, so their entries name only the
        row from above, and the sense-amplifier cells report C_in (sections
        "Read path" and "What the model must carry").
      - Planned. The ladder rows of the read benches compare the levels with
-       the model. The select steps extend the model of build step 2, the sense
-       amplifiers and their C_in come in build step 3, the read benches in
-       build step 5 and the offset bench in build step 6. They stay open as
-       ``crrom_*:spec:ladder_*``, ``plan:cell:*/sense_amp_*`` and
-       ``crrom_*:spec:offset_*``.
+       the model. The offset bench is built and takes its common modes from
+       the model's level table, which does not carry the select steps yet, and
+       the sense-amplifier cells do not report C_in yet. The select steps
+       extend the model of build step 2 and the read benches come in build
+       step 5. They stay open as ``crrom_*:spec:ladder_*``.
    * - G2, faults that cost as much as their rows
      - signoff runs a fault that names a row at every corner and sample of
        that row. The quarter-width faults of both latch types on both kits
@@ -581,12 +583,15 @@ array cells with ideal drivers, so their entries name only the
        each check from ``signoff run`` on 8 cores and on 2, and ``.ci/run``
        prints its own elapsed time as its last line.
 
-       The case itself is the flow with the read and offset benches and their
-       faults, and none of them is built yet. Their times come with the read
-       benches of build step 5 and the offset bench and faults of build
-       step 6, which stay open as ``crrom_*:spec:offset_*``,
-       ``plan:fault:quarter_width_input``, ``plan:fault:rewired_cell``,
-       ``plan:fault:cut_bit_line`` and ``plan:fault:missing_equalizer``.
+       The offset bench and the ``quarter_width_input`` fault of each kit
+       are built, and the README gives their share of the run and the time of
+       one sample on one core on each kit. The faults check took nearly as
+       long on 8 cores as on 2, which suggests that signoff runs one fault's
+       120 samples one after another, so the budget counts each such fault in
+       wall time. The rest of the case is the read benches and their
+       faults, which come with build step 5 and stay open as
+       ``plan:fault:rewired_cell``, ``plan:fault:cut_bit_line`` and
+       ``plan:fault:missing_equalizer``.
    * - G3, row latch over its energy budget
      - 16 clocked latch bits, their clock wire and the enable into 16 NAND
        gates cost about 0.32 pJ a read on SKY130, against their budget of

@@ -18,7 +18,9 @@ The input short is one device of the load's type across INP and INN, a PMOS on S
 
 ## Layout
 
-The input row and the load row each sit in their own guard ring, side by side, a substrate-tap ring around the NMOS devices and an n-well-tap ring around the PMOS devices. Each input device is two fingers in the order ABBA, with a dummy at each end of the row, and the cross-coupled pair of the input side and the tail follow with dummies of their own. The load row pairs every device of one side with its mirror on the other side about the row's middle, with the input short and a dummy at the right end. A device on the row's rail ties to the ring with first metal. Every other terminal rises on second metal across the ring to a first-metal track of its net above the rings. Each track lies between two shields tied to the first ring's rail, and the right half of every matched group is drawn mirrored, so that OUTP and OUTN, and INP and INN, see the same neighbours.
+The input row and the load row each sit in their own guard ring, side by side, a substrate-tap ring around the NMOS devices and an n-well-tap ring around the PMOS devices. Each input device is two fingers in the order ABBA, with a dummy at each end of the row, and the cross-coupled pair of the input side and the tail follow with dummies of their own. The load row pairs every device of one side with its mirror on the other side about the row's middle, with the input short and a dummy at the right end. A device on the row's rail ties to the ring with first metal. Every other terminal rises on second metal across the ring to a first-metal track of its net above the rings. Each track lies between two shields tied to the first ring's rail, and the right half of every matched group is drawn mirrored, so that OUTP and OUTN, and INP and INN, see the same neighbours. The two tracks of each matched pair of nets, INP and INN, OUTP and OUTN, and X and Y, run over the same span, from the leftmost stub of either net to the rightmost. Before that, the X track stopped at the load row's first reset device and the Y track ran on to its last, and in the extraction at commit 03873af Y carried 0.8 to 2.4 fF more than X.
+
+Each landing's stub sits a quarter of the device's width from its centre, or further out on a device narrower than about 0.8 um, so that the two stubs of one device keep the second-metal space between them. That lets a row hold a device at the kit's least width, as the `quarter_width_input` fault draws it.
 
 On SKY130 the PMOS type's input row uses the kit's low-threshold PMOS, `sky130_fd_pr__pfet_01v8_lvt`, under one `lvtn` shape that encloses every gate of the row. At pair 3's level and ss_cold the standard PMOS sits below its threshold (0.97 V against about 1.07 V), and a latch drawn with it did not part within 2 ns on the schematic. SG13G2's PMOS has a lower threshold, and both of its types use the kit's standard devices.
 
@@ -26,7 +28,7 @@ On SKY130 the PMOS type's input row uses the kit's low-threshold PMOS, `sky130_f
 
 ## Input pair and offset estimate
 
-The specification's limit on the input offset of each latch is 40 mV at 3 sigma. The input pair is sized for an estimated 3 sigma of at most 25 mV, which leaves the rest for the latch's own imbalance and for extraction. Each input device is two fingers of the size in `SENSE_AMPS`, one on each side of the row's middle, so a device's W is twice the finger width.
+The specification's limit on the input offset of each latch is 40 mV at 3 sigma. The input pair is sized for an estimated 3 sigma of at most 25 mV, which leaves the rest for the latch's own imbalance and for extraction. The section "Offset by Monte Carlo" below measures the whole latch. Each input device is two fingers of the size in `SENSE_AMPS`, one on each side of the row's middle, so a device's W is twice the finger width.
 
 | kit | type | input device | fingers | finger W x L | W L a device |
 |---|---|---|---|---|---|
@@ -136,3 +138,85 @@ Every figure in this section comes from `make mismatch-study` at commit aa28b26,
 Each deck runs on one thread, with `set num_threads=1` in the `.spiceinit` of a folder of its own under `build/mismatch/` and, for SG13G2, the `osdi` lines of `ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi`. For each kit, type, corner and common mode the study writes one operating-point deck with one finger of every candidate size, which steps `delvto`, `factuo`, `w`, `l` and the gate with `alter` for the sensitivities, and one AC deck for C_gate at the drawn size and one at the least size. It writes one Monte Carlo deck for each row of the table above, and it keeps every figure in `build/mismatch/report.json`.
 
 `tests/test_mismatch.py` checks the formula, the kits' sensitivity sum and the SKY130 width and length factor against hand values, the pick of the worse common mode in both orders, a size just past and one just inside 25 mV, and the readers' errors for a missing file and a made-up device, without running ngspice.
+
+## Offset by Monte Carlo
+
+The estimate above counts the input pair alone. The offset bench finds the offset of the whole drawn latch after extraction, with the mismatch of every device, and it is what the specification's rows `offset_nmos` and `offset_pmos` judge. signoff runs it once for each of 40 fixed seeds at tt, ss_cold and ff_hot, and holds the mean plus and minus 3 sigma of each type's figure to the limit of 40 mV.
+
+### The bench
+
+`python -m birail.measure.offset --kit KIT` is the bench's command. It writes one ngspice deck with four latches, the NMOS type at the levels of pairs 1 and 2 and the PMOS type at the levels of pairs 3 and 4, each driven from ideal sources with its input short held open. The levels are the ladder model's, from the table in `src/birail/measure/levels.py`. A control loop in the deck finds the four offsets at once by bisection, and writes every step's input and decision to the text raw file `offset.raw`. The command reads that table back, replays the bisection and prints the figures.
+
+| setting | value |
+|---|---|
+| first two steps | INP - INN at -900 mV and at +900 mV |
+| halvings after them | 14 |
+| width of the last bracket | 0.110 mV |
+| enable edge | 20 ps, starting at 0.1 ns |
+| decision | sign of OUTP - OUTN at the end of a 3 ns window |
+| largest time step | 40 ps |
+
+Each step is one transient that starts from the operating point, with the latch in reset. The offset of a common mode is the middle of its last bracket, and it is positive when INP must stand above INN for OUTP to end above OUTN. The bench prints the offset of each common mode as `nmos_pair1_mv`, `nmos_pair2_mv`, `pmos_pair3_mv` and `pmos_pair4_mv`. The type's figure, `nmos_mv` or `pmos_mv`, is the signed offset of the larger magnitude of its two.
+
+A run prints no figure and fails when an end of the bracket leaves the outputs less than half of VDD apart, or decides the wrong side, which puts the offset outside the bracket. It also fails when the step table is missing, cut short or garbled, or when a step does not lie in the middle of the bracket that the earlier steps leave. The bracket is wide so that a latch far out of balance still gives a figure. The `quarter_width_input` fault's latch sits near +575 mV at ff_hot on SKY130 before mismatch.
+
+### Results at 40 samples
+
+Each cell gives the type's figure with no mismatch, then the bound of mean plus or minus 3 sigma that the row judges, with the sigma of the figure over the 40 samples. All values are in mV. The three commits are the steps that brought the rows to pass. Every figure comes from `signoff sim signoff/crrom_KIT.toml offset --corner C --samples 40`, and `--samples 0` for the figure without mismatch, in a clean clone of the commit.
+
+| commit | layout | kit | type | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 2a0a426 | as drawn before this bench | SKY130 | NMOS | -20.9, -53.9, sigma 11.8 | -14.8, -44.9, sigma 10.7 | -28.2, -60.2, sigma 11.4 |
+| 2a0a426 | | SKY130 | PMOS | +10.2, +39.5, sigma 9.4 | +6.5, +35.8, sigma 9.6 | +14.9, +43.4, sigma 8.8 |
+| 2a0a426 | | SG13G2 | NMOS | -25.9, -59.1, sigma 10.0 | -18.8, -47.3, sigma 8.4 | -34.4, -74.2, sigma 11.9 |
+| 2a0a426 | | SG13G2 | PMOS | +18.5, +34.5, sigma 5.0 | +13.7, +27.8, sigma 4.4 | +24.4, +43.0, sigma 5.8 |
+| 01bf3f1 | matched tracks over the same span | SKY130 | NMOS | +2.7, +47.8, sigma 14.0 | +3.2, +44.1, sigma 12.8 | +1.9, +52.1, sigma 15.6 |
+| 01bf3f1 | | SKY130 | PMOS | +0.5, -33.2, sigma 11.0 | -0.7, -32.4, sigma 10.4 | +2.8, +37.5, sigma 12.0 |
+| 01bf3f1 | | SG13G2 | NMOS | +2.5, +37.3, sigma 12.2 | +2.7, +33.7, sigma 10.6 | +1.7, -43.9, sigma 14.4 |
+| 01bf3f1 | | SG13G2 | PMOS | -2.7, -18.9, sigma 5.5 | -2.4, -16.7, sigma 4.9 | -3.1, -23.2, sigma 6.7 |
+| 810d0b8 | cross-coupled input-side pair at four times its area | SKY130 | NMOS | -1.0, -25.9, sigma 8.6 | +0.5, +25.1, sigma 8.1 | -2.8, -29.9, sigma 9.2 |
+| 810d0b8 | | SKY130 | PMOS | +3.0, +31.5, sigma 8.7 | +0.7, +30.3, sigma 9.5 | +7.3, +35.4, sigma 8.4 |
+| 810d0b8 | | SG13G2 | NMOS | -1.2, -27.2, sigma 8.4 | +0.3, -24.6, sigma 8.0 | -2.8, -31.5, sigma 9.3 |
+| 810d0b8 | | SG13G2 | PMOS | -2.7, -18.9, sigma 5.5 | -2.4, -16.7, sigma 4.9 | -3.1, -23.2, sigma 6.7 |
+
+As first drawn, every latch leaned 6 to 34 mV to one side before any mismatch, and more at ff_hot than at ss_cold. With equal inputs the NMOS types ended with OUTP high and the PMOS types with OUTN high. The lean came from the wiring. The Y track ran further than the X track, as the section "Layout" tells, and X and Y are the nodes whose discharge race the latch decides. Matching the spans of the track pairs brought every type within 3.2 mV of balance.
+
+The spread was then too wide for the NMOS types, with a sigma of 11 to 16 mV for their figure. Their offset at pair 1 had a sigma of 10.0 to 14.2 mV, against 6.1 to 7.4 mV at pair 2. The likely reason is that at pair 1's common mode the input pair discharges X and Y quickly, so the cross-coupled pair beside it takes over while the difference between X and Y is still small, and that pair's own mismatch counts for more. Drawn at 1.0 by 0.25 um, a quarter of an input finger's area on the NMOS types, it matched worse than the input pair. At 2.0 by 0.5 um on the NMOS types and 2.0 by 0.7 um on the SKY130 PMOS type, four times the area, every row passed at every corner. The sigma at pair 1 fell to 6.5 to 7.9 mV, close to the 6.3 to 7.4 mV that the Monte Carlo check of the input pair alone gives at 0.85 VCC, so the rest of the latch now adds little. The SG13G2 PMOS type kept its cross-coupled pair of 1.0 by 0.25 um, since it passed with room once the tracks were matched. The largest bound is now 35.4 mV, for the SKY130 PMOS type at ff_hot, where that latch still leans +7.3 mV before mismatch.
+
+The larger pair slows the latch and costs energy, as the decision bench shows in the README. It does not touch the input nodes. Matching the INP and INN tracks lengthened them, and their extracted wire grew from 13.9 to 15.0 fF on the SKY130 NMOS type and from 22.1 to 24.2 fF on the SG13G2 NMOS type, from the extractions at commits 03873af and 810d0b8.
+
+### Longer runs at tt
+
+`make monte-carlo SAMPLES=N` runs the same bench for N seeds at tt on both kits with `signoff sim`, and `python -m birail.measure.monte_carlo` then reads every sample's figures. It writes `build/monte-carlo/report.md` and the histogram `build/monte-carlo/offset_histogram.png`, and it fails if any sample lacks a figure. The table gives the type's figure in mV over 200 and over 1000 seeds, from `make monte-carlo SAMPLES=200 JOBS=8` and `make monte-carlo SAMPLES=1000 JOBS=8` in a clean clone of commit 810d0b8. The 1000 seeds took 12 minutes on 8 cores. Sigma is the sample standard deviation, and the worst sample is the one of largest magnitude.
+
+| kit | type | samples | mean | sigma | mean - 3 sigma | mean + 3 sigma | worst sample |
+|---|---|---|---|---|---|---|---|
+| SKY130 | NMOS | 200 | +0.14 | 9.50 | -28.35 | +28.63 | -24.01, seed 59 |
+| SKY130 | NMOS | 1000 | -0.51 | 9.13 | -27.91 | +26.89 | -24.88, seed 519 |
+| SKY130 | PMOS | 200 | +3.55 | 9.29 | -24.32 | +31.43 | +26.09, seed 151 |
+| SKY130 | PMOS | 1000 | +3.71 | 8.72 | -22.44 | +29.86 | +29.94, seed 550 |
+| SG13G2 | NMOS | 200 | -0.21 | 8.48 | -25.66 | +25.24 | +19.83, seed 168 |
+| SG13G2 | NMOS | 1000 | -0.71 | 8.56 | -26.39 | +24.96 | +29.61, seed 738 |
+| SG13G2 | PMOS | 200 | -2.62 | 5.39 | -18.79 | +13.55 | -15.55, seed 110 |
+| SG13G2 | PMOS | 1000 | -3.16 | 5.44 | -19.47 | +13.15 | -17.08, seed 692 |
+
+![Histograms of the offset of each kit and latch type over 1000 samples at tt](offset-monte-carlo.png)
+
+The picture above is that run's histogram, copied from `build/monte-carlo/offset_histogram.png`. Each type's figure takes the larger of two offsets, so its histogram has two humps with a dip at zero and is not Gaussian. The worst of 1000 samples stays inside mean plus and minus 3 sigma on the SKY130 NMOS and SG13G2 PMOS types. On the SKY130 PMOS type seed 550 lies just past it, +29.94 mV against +29.86 mV, and on the SG13G2 NMOS type seed 738 reaches +29.61 mV against +24.96 mV. Every sample of both kits lies inside the limit of 40 mV.
+
+Beside the estimate of the input pair alone, the whole latch spreads further. At pair 1 the SKY130 NMOS type has a sigma of 7.71 mV over 1000 seeds, against 6.88 mV from the input pair's Monte Carlo check at tt, and the SG13G2 NMOS type 7.21 mV against 6.33 mV. At pair 4 the SKY130 PMOS type has 7.87 mV against 6.73 mV, and the SG13G2 PMOS type 5.14 mV against 4.22 mV. The figure of each type spreads further still, since it takes the larger of two offsets.
+
+### A latch that has just decided
+
+Each step of the bench starts from the operating point, which is a latch that has rested in reset for a long time. In the NMOS type the tail node, between the input pair and its switch, then sits near the common mode less a threshold, 0.94 V at pair 1 on SG13G2 at tt. After a decision it is back only to about 0.71 V 1 ns into the next reset, and it creeps up for far longer than the outputs take to return to their rail. A latch that decides again soon after its last decision therefore has a slightly different offset.
+
+`tests/test_offset.py` compares the bench with two staircases on the same SG13G2 sample, seed 7 at tt, extracted, with INP - INN stepped 0.5 mV a decision. In the first, each decision is a transient of its own from the operating point, as in the bench. In the second, the latch decides once a cycle in one transient, with 1 ns of reset between decisions. The figures below come from that test at commit 810d0b8.
+
+| common mode | bench | rested staircase | staircase, 1 ns of reset |
+|---|---|---|---|
+| pair 1 | +10.27 mV | +10.25 mV | +11.25 mV |
+| pair 2 | +8.08 mV | +8.25 mV | +8.75 mV |
+| pair 3 | -3.35 mV | -3.25 mV | -3.75 mV |
+| pair 4 | -11.48 mV | -11.25 mV | -11.75 mV |
+
+The rested staircase agrees with the bench within 0.25 mV, the half step of the staircase. The latch that has just decided moves by up to 1 mV, which both tests allow. In a read the two latches decide once in step A and again in step B a few nanoseconds later, so expect step B's offset to differ from the bench's by about that much.
