@@ -6,7 +6,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 from string import Template
 
@@ -16,6 +15,8 @@ from birail.kits import get_kit
 from birail.kits.base import ONE_THREAD
 from birail.measure.equalize import CASES, EQUALIZE_NS, RESIDUE_LIMIT_MV
 from birail.model import links
+
+from conftest import bench_command
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "equalize.sp"
@@ -69,20 +70,7 @@ def bench_lines(stop_ns: float | None = None) -> str:
 
 def measure(raw: Path) -> tuple[int, dict[str, float], list[str]]:
     """Exit code, figures and other lines of the measure command on a raw file."""
-    done = subprocess.run([sys.executable, "-m", "birail.measure.equalize", str(raw)], cwd=ROOT,
-                          capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
-    lines = (done.stdout + done.stderr).splitlines()
-    figures, others = {}, []
-    for line in lines:
-        found = re.fullmatch(rf"(\w+) = ({NUMBER})", line)
-        if found:
-            figures[found[1]] = float(found[2])
-        else:
-            others.append(line)
-    print(f"  exit {done.returncode}, figures {figures}")
-    for line in others:
-        print(f"  said: {line}")
-    return done.returncode, figures, others
+    return bench_command("birail.measure.equalize", [str(raw)], {})
 
 
 def ideal_raw(folder: Path, pair2_ohms: float, pair3_ohms: float, gate: str = "eq",
