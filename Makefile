@@ -4,7 +4,7 @@ KITS := sky130 sg13g2
 PYTHON := .venv/bin/python
 RUN := PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON)
 
-.PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench decision-bench mismatch-study monte-carlo clean
+.PHONY: all setup cells extracted test pytest signoff link-bench equalize-bench decision-bench transfer-bench mismatch-study monte-carlo clean
 
 all: cells
 
@@ -97,6 +97,30 @@ decision-bench:
 			cat build/decision/$$run.log; \
 			grep -h '^decision: ' build/decision/runs/$$run/spec/decision_$$type/*/command.log 2>/dev/null | sed 's/^/  /'; \
 			echo "decision bench: $$run failed"; status=1; \
+		fi; \
+	done; done; done; done; \
+	exit $$status
+
+transfer-bench: cells
+	@mkdir -p build/transfer
+	@# Run each kit, multiplexer type, corner and view in its own folder, one core each
+	@# Take the figures from the command's own log, since signoff keeps none
+	@# from a run whose command fails.
+	@status=0; \
+	for kit in $(KITS); do for type in pmos nmos; do for corner in tt ss_cold; do for view in schematic extracted; do \
+		run=$$kit-$$type-$$corner-$$view; \
+		flag=$$(test $$view = schematic && echo --schematic); \
+		echo "transfer bench: $$kit $$type $$corner $$view"; \
+		rm -rf build/transfer/runs/$$run; \
+		signoff sim signoff/crrom_$$kit.toml transfer_$$type --corner $$corner $$flag -j 1 --out build/transfer/runs/$$run \
+			> build/transfer/$$run.log 2>&1; passed=$$?; \
+		cat build/transfer/runs/$$run/spec/transfer_$$type/*/command.log 2>/dev/null \
+			| awk -F' = ' 'NF == 2 && $$2 ~ /^[-+0-9.e]+$$/' > build/transfer/$$run.txt; \
+		sed 's/^/  /' build/transfer/$$run.txt; \
+		if [ $$passed -ne 0 ] || [ ! -s build/transfer/$$run.txt ]; then \
+			cat build/transfer/$$run.log; \
+			grep -h '^transfer: ' build/transfer/runs/$$run/spec/transfer_$$type/*/command.log 2>/dev/null | sed 's/^/  /'; \
+			echo "transfer bench: $$run failed"; status=1; \
 		fi; \
 	done; done; done; done; \
 	exit $$status

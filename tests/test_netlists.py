@@ -39,7 +39,7 @@ def expect_error(text: str, kit_name: str, *words: str) -> None:
 
 # Check built netlists
 
-@pytest.mark.parametrize("kit_name,cell_name", kit_cells("cell_pair", "equalizer"))
+@pytest.mark.parametrize("kit_name,cell_name", kit_cells("cell_pair", "equalizer", "mux4to2"))
 def test_built_netlist_devices_and_sizes(built, kit_name, cell_name):
     kit = get_kit(kit_name)
     primitive = cells(kit)[cell_name]

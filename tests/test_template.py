@@ -42,14 +42,14 @@ def show(problems: list[str]) -> list[str]:
 
 # Check built cells
 
-@pytest.mark.parametrize("kit_name,cell_name", kit_cells("cell_pair", "equalizer"))
+@pytest.mark.parametrize("kit_name,cell_name", kit_cells("cell_pair", "equalizer", "mux4to2"))
 def test_built_cell_keeps_clear_of_its_edges(built, kit_name, cell_name):
     kit = get_kit(kit_name)
     print(f"\n{kit_name} {cell_name}: poly and diffusion margins, and gate endcaps of "
           f"{kit.rule('poly_extend_diff')} um")
     path = built.gds(kit_name, cell_name)
     assert show(edge_problems(path, kit)) == []
-    assert show(endcap_problems(path, kit)) == []
+    assert show(endcap_problems(path, kit, columns=2 if cell_name.startswith("mux4to2") else 1)) == []
 
 
 # Check shapes at each limit
@@ -82,6 +82,32 @@ def test_endcap_at_its_limit(kit_name):
     right = show(endcap_problems(trial_cell(kit_name, *gate(kit_name, 2.0, 0.8, endcap + step)), kit))
     assert len(left) == 1 and "to the left" in left[0]
     assert len(right) == 1 and "to the right" in right[0]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_endcap_of_the_second_column(kit_name):
+    kit = get_kit(kit_name)
+    endcap = kit.rule("poly_extend_diff")
+    step = kit.grid
+    print(f"\n{kit_name}: a cell two columns of {WIDTH / 2} um wide, gates in the right column")
+
+    # Run a gate of the right column's left device toward the column's middle
+    inner = trial_cell(kit_name, *gate(kit_name, 2.1, endcap, 0.3))
+    assert show(endcap_problems(inner, kit, columns=2)) == []
+
+    # Lengthen its endcap toward the column's left edge
+    longer = show(endcap_problems(trial_cell(kit_name, *gate(kit_name, 2.1, endcap + step, 0.3)), kit, columns=2))
+    assert len(longer) == 1 and "to the left" in longer[0]
+
+    # Judge the same gate as one column, where it lies right of the middle
+    assert len(show(endcap_problems(inner, kit))) == 1
+
+
+def test_column_count_must_be_whole():
+    print("\na cell of no columns, or of a fractional count, is refused")
+    for columns in (0, 1.5, True):
+        with pytest.raises(LayoutError, match="at least one column"):
+            endcap_problems(trial_cell("sky130"), get_kit("sky130"), columns=columns)
 
 
 def test_unreadable_layouts_fail(tmp_path):

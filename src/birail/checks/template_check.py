@@ -51,14 +51,18 @@ def edge_problems(layout: gdstk.Cell | Path | str, kit: Kit) -> list[str]:
     return problems
 
 
-def endcap_problems(layout: gdstk.Cell | Path | str, kit: Kit) -> list[str]:
-    """Gates whose poly runs past their diffusion toward the nearer cell edge further than the kit's endcap.
+def endcap_problems(layout: gdstk.Cell | Path | str, kit: Kit, columns: int = 1) -> list[str]:
+    """Gates whose poly runs past their diffusion toward the nearer column edge further than the kit's endcap.
 
     A longer endcap widens the cell pitch or reaches into the next cell,
-    and neither DRC nor LVS of an abutted row sees it.
+    and neither DRC nor LVS of an abutted row sees it. A cell several pair
+    columns wide is judged column by column.
     """
+    if isinstance(columns, bool) or not isinstance(columns, int) or columns < 1:
+        raise LayoutError(f"a cell is at least one column wide, got {columns!r}")
     cell = layout if isinstance(layout, gdstk.Cell) else read_top_cell(layout)
     left, right = cell_extent(cell, kit)
+    pitch = (right - left) / columns
     shapes = shapes_by_layer(cell)
     poly_names, _ = KEPT_CLEAR["poly"]
     poly = [polygon for name in poly_names if name in kit.layers for polygon in shapes.get(kit.layer(name), [])]
@@ -81,8 +85,10 @@ def endcap_problems(layout: gdstk.Cell | Path | str, kit: Kit) -> list[str]:
                 if p_right < d_left or p_left > d_right:
                     continue
 
-                # Judge the side toward the nearer edge
-                outer_left = (d_left + d_right) / 2 < (left + right) / 2
+                # Judge the side toward the nearer edge of the diffusion's column
+                middle = (d_left + d_right) / 2
+                column = min(columns - 1, max(0, int((middle - left) // pitch)))
+                outer_left = middle < left + (column + 0.5) * pitch
                 reach = d_left - p_left if outer_left else p_right - d_right
                 if reach > endcap + kit.grid / 2:
                     side = "left" if outer_left else "right"

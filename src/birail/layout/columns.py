@@ -69,12 +69,15 @@ def plan_columns(drawer: Drawer, kind: str, width: float, length: float) -> Colu
 
 def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: float, length: float,
              gate_y: float, role: str, data: int | None = None, both_columns: bool = False,
-             contact: bool = True) -> Row:
+             contact: bool = True, strip_span: tuple[float, float] | None = None,
+             strip_gap: float | None = None) -> Row:
     """Draw one row of devices, their stubs to the bit lines and the gate strip.
 
     An equalizer row holds device A alone across the two lines, or devices
     A and B side by side. A row drawn without its contact leaves its gate
-    for a row above to reach, and has no strip.
+    for a row above to reach, and has no strip. The strip runs from the
+    cell's left edge to the columns' right edge unless a span is given, and
+    one first-metal space above the upper stubs unless a gap is given.
     """
     rule = drawer.kit.rule
     via_half = rule("via1_size") / 2
@@ -136,12 +139,14 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
                    diffusion_top=max(box.top for box in diffusion), gate=device_a.gate)
     trial_drawer = type(drawer)(drawer.kit, db.Layout())
     _, contact_metal = trial_drawer.poly_contact(trial_drawer.layout.create_cell("trial"), 0.0, 0.0)
-    contact_y = drawer.kit.snap(upper_stub.top + rule("metal1_space") - contact_metal.bottom)
+    gap = rule("metal1_space") if strip_gap is None else strip_gap
+    contact_y = drawer.kit.snap(upper_stub.top + gap - contact_metal.bottom)
     drawer.poly(cell, db.DBox(columns.middle - poly_width / 2, device_a.gate.bottom,
                               columns.middle + poly_width / 2, contact_y))
     contact_pad, _ = drawer.poly_contact(cell, columns.middle, contact_y)
-    strip = drawer.metal(cell, 1, db.DBox(0.0, contact_y + contact_metal.bottom,
-                                          columns.right, contact_y + contact_metal.top))
+    left, right = strip_span if strip_span is not None else (0.0, columns.right)
+    strip = drawer.metal(cell, 1, db.DBox(left, contact_y + contact_metal.bottom,
+                                          right, contact_y + contact_metal.top))
 
     return Row(lower=lower_y, upper=upper_y, strip=strip, contact_pad=contact_pad, diffusion=diffusion,
                metal_bottom=metal_bottom, metal_top=metal_top,
@@ -150,11 +155,12 @@ def draw_row(drawer: Drawer, cell: db.Cell, columns: Columns, kind: str, width: 
 
 
 def trial_row(drawer: Drawer, columns: Columns, kind: str, width: float, length: float,
-              role: str, data: int | None = None, both_columns: bool = False) -> Row:
+              role: str, data: int | None = None, both_columns: bool = False,
+              strip_gap: float | None = None) -> Row:
     """Draw a row at gate height zero in a scratch layout, to learn its extents."""
     trial_drawer = type(drawer)(drawer.kit, db.Layout())
     return draw_row(trial_drawer, trial_drawer.layout.create_cell("trial"), columns, kind, width, length,
-                    0.0, role, data, both_columns)
+                    0.0, role, data, both_columns, strip_gap=strip_gap)
 
 
 def row_pitch(drawer: Drawer, trial: Row) -> float:

@@ -7,9 +7,10 @@ from .cell_pair import CellPair
 from .common import Sizes
 from .equalizer import Equalizer
 from .guard_ring import GuardRing
+from .multiplexer import Multiplexer
 from .sense_amp import SenseAmp, SenseAmpSizes
 
-Primitive = CellPair | Equalizer | ArrayTile | SenseAmp | GuardRing
+Primitive = CellPair | Equalizer | ArrayTile | SenseAmp | Multiplexer | GuardRing
 
 # Device sizes in um
 SIZES = {
@@ -67,6 +68,13 @@ EQUALIZERS = {
 }
 
 
+# Inner pairs of each kit whose multiplexer devices have a parallel device of the other type
+INNER_PARALLEL = {
+    "sky130": {"pmos": False, "nmos": False},
+    "sg13g2": {"pmos": False, "nmos": False},
+}
+
+
 def cells(kit: Kit) -> dict[str, Primitive]:
     """Every signed-off cell of a kit, by name."""
     try:
@@ -84,6 +92,8 @@ def cells(kit: Kit) -> dict[str, Primitive]:
     table["array_tile"] = ArrayTile()
     for kind, amp in SENSE_AMPS[kit.name].items():
         table[f"sense_amp_{kind}"] = amp
+    for kind, parallel in INNER_PARALLEL[kit.name].items():
+        table[f"mux4to2_{kind}"] = Multiplexer(kind, sizes["cell"], parallel)
     table["guard_ring"] = GuardRing()
     return table
 
