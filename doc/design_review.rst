@@ -270,11 +270,16 @@ Budgets
      - Each such device gets a parallel device of the other type where the
        ss_cold bench shows one device too slow (sections "Array" and "Read
        path").
-     - Planned. The equalize bench and the transfer bench run at tt and
-       ss_cold. The inner pairs' equalizers belong to build step 1 and the
-       multiplexers to build step 3. They stay open as
-       ``plan:bench:equalize``, ``plan:cell:*/equalizer_*``,
-       ``plan:bench:transfer`` and ``plan:cell:*/mux4to2_*``.
+     - Covered. The equalize bench sized the inner pairs' equalizers, as
+       L3 gives. The transfer bench (``make transfer-bench``) ran both
+       multiplexers at tt and ss_cold, on the schematic and after extraction,
+       and a copy with a parallel device on each inner pair at the same
+       points. After extraction one device a line settles within 1.01 ns of
+       its 2 ns window, and the parallel device raised the injection at the
+       select's off edge 2.5 to 3.8 times, so the cells keep one device a
+       line (``doc/multiplexer.md``). On the schematic at ss_cold, SKY130's
+       pair 2 did not settle within the window. CI runs the bench once, on
+       the extracted SKY130 PMOS multiplexer at tt.
 
 Limits, errors and mode changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -331,8 +336,9 @@ two reports were checked, so the class is still open to a later review.
        and one switch does for the other inner pairs. CI runs the bench on the
        extracted cells at ss_cold.
 
-       Planned. The multiplexer devices of pairs 2 and 3 come in build step 3
-       and stay open as ``plan:bench:transfer``.
+       The transfer bench ran the multiplexers of pairs 2 and 3 with one
+       device a line and with a parallel device of the other type, at tt and
+       ss_cold. One device a line is kept, as B-b gives.
 
 After the first landing
 -----------------------

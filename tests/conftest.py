@@ -12,6 +12,7 @@ import pytest
 
 from birail import build
 from birail.kits import get_kit
+from birail.kits.base import ONE_THREAD
 from birail.primitives import cells
 
 KITS = ["sky130", "sg13g2"]
@@ -102,3 +103,20 @@ def bench_command(module: str, arguments: list[str], settings: dict[str, str]) -
     for line in others:
         print(f"  said: {line}")
     return done.returncode, figures, others
+
+
+def signoff_settings(folder: Path, netlist: str, kit_name: str, volts: float, models: bool,
+                     corner: str = "tt") -> dict[str, str]:
+    """Header, cells and start-up file as signoff writes them, and the variables it sets."""
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = get_kit(kit_name)
+    models_lines = kit.model_lines({"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}[corner]) if models else []
+    header = [*models_lines, ".option seed=1", ".temp 27", f".param vdd={volts}"]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+    (folder / "cells.spice").write_text(netlist)
+    start = folder / "start"
+    start.mkdir(exist_ok=True)
+    (start / ".spiceinit").write_text("\n".join(kit.spice_init() if models else [ONE_THREAD]) + "\n")
+    return {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": f"{volts:g}", "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+            "SPICE_USERINIT_DIR": str(start)}

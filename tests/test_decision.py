@@ -12,12 +12,11 @@ import numpy as np
 import pytest
 
 from birail.kits import get_kit
-from birail.kits.base import ONE_THREAD
 from birail.measure import decision
 from birail.measure.decision import EDGE_NS, ENABLE_AT_NS, PARTED_SHARE, STEP_NS, STOP_NS, TYPES
 from birail.measure.levels import LEVELS
 
-from conftest import bench_command
+from conftest import bench_command, signoff_settings
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE_FOLDER = ROOT / "tests" / "cases" / "decision"
@@ -53,19 +52,7 @@ def hand_resolve_ns(split: float) -> float:
 
 
 def prepare(folder: Path, netlist: str, models: bool, corner: str = "tt") -> dict[str, str]:
-    """Header, cells and start-up file as signoff writes them, and the variables it sets."""
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = get_kit(KIT)
-    process = {"tt": "tt", "ss_cold": "ss", "ff_hot": "ff"}[corner]
-    header = [*(kit.model_lines(process) if models else []), ".option seed=1", ".temp 27", f".param vdd={VOLTS}"]
-    (folder / "header.spice").write_text("\n".join(header) + "\n")
-    (folder / "cells.spice").write_text(netlist)
-    start = folder / "start"
-    start.mkdir(exist_ok=True)
-    (start / ".spiceinit").write_text("\n".join(kit.spice_init() if models else [ONE_THREAD]) + "\n")
-    return {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": f"{VOLTS:g}", "SIGNOFF_DIR": str(folder),
-            "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-            "SPICE_USERINIT_DIR": str(start)}
+    return signoff_settings(folder, netlist, KIT, VOLTS, models, corner)
 
 
 def command(settings: dict[str, str], latch: str, raw: Path | None = None) -> tuple[int, dict[str, float], list[str]]:

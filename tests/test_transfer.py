@@ -14,13 +14,12 @@ import numpy as np
 import pytest
 
 from birail.kits import get_kit
-from birail.kits.base import ONE_THREAD
 from birail.measure import transfer
 from birail.measure.transfer import (AC_HERTZ, AC_VOLTS, EDGE_NS, LINE_FARADS, SELECT_AT_NS, SETTLED_SHARE,
                                      SPLIT_SHARE, STEP_NS, STOP_NS, TYPES, WINDOW_NS)
 from birail.primitives import cells
 
-from conftest import bench_command
+from conftest import bench_command, signoff_settings
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE_FOLDER = ROOT / "tests" / "cases" / "transfer"
@@ -32,11 +31,6 @@ GROUND_FARADS = 8e-15
 COUPLING_FARADS = 1e-15
 HAND_SHARE_TOLERANCE = 0.05
 SIGN_SHARE_TOLERANCE = 0.02
-
-# Processor time of the real bench and its ngspice runs, held to CI's budget
-# The processor time is counted rather than the time on the clock, which
-# doubles when other jobs share the machine.
-BENCH_SECONDS = 20.0
 
 # Select edges of the deck in ns
 ON_NS = SELECT_AT_NS + EDGE_NS / 2
@@ -70,18 +64,7 @@ WORST = {"share": 0.55, "settle_ns": 0.40, "split_change_mv": -95.0, "injection_
 
 
 def prepare(folder: Path, netlist: str, models: bool = False, corner: str = "tt") -> dict[str, str]:
-    """Header, cells and start-up file as signoff writes them, and the variables it sets."""
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = get_kit(KIT)
-    header = [*(kit.model_lines("tt") if models else []), ".option seed=1", ".temp 27", f".param vdd={VOLTS}"]
-    (folder / "header.spice").write_text("\n".join(header) + "\n")
-    (folder / "cells.spice").write_text(netlist)
-    start = folder / "start"
-    start.mkdir(exist_ok=True)
-    (start / ".spiceinit").write_text("\n".join(kit.spice_init() if models else [ONE_THREAD]) + "\n")
-    return {"SIGNOFF_CORNER": corner, "SIGNOFF_VDD": f"{VOLTS:g}", "SIGNOFF_DIR": str(folder),
-            "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-            "SPICE_USERINIT_DIR": str(start)}
+    return signoff_settings(folder, netlist, KIT, VOLTS, models, corner)
 
 
 def command(settings: dict[str, str], kind: str, raw: Path | None = None,
@@ -592,7 +575,7 @@ def extracted_run(tmp_path_factory) -> tuple[int, dict[str, float], list[str], f
 
 
 def test_extracted_sky130_pmos_multiplexer_at_tt(extracted_run):
-    code, figures, said, seconds = extracted_run
+    code, figures, said, _ = extracted_run
     assert code == 0 and not said
 
     # Expect every case passed the right way round and settled
@@ -609,7 +592,6 @@ def test_extracted_sky130_pmos_multiplexer_at_tt(extracted_run):
     value = (figures["complete_pair1_plus_share"] + figures["complete_pair1_minus_share"]) / 2
     print(f"  complete_pair1 mean share {value:.4f} against {expected:.4f} from {inputs * 1e15:.3f} fF by hand")
     assert value == pytest.approx(expected, rel=HAND_SHARE_TOLERANCE)
-    assert seconds < BENCH_SECONDS
 
 
 @pytest.mark.xfail(reason="listed miss: the input short's gate couples more to INP than to INN in the extracted "

@@ -11,8 +11,8 @@ class MeasureError(ValueError):
     """A raw file or a run that gives no figure."""
 
 
-def read_transient(path: Path, wanted: list[str]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
-    """Time in seconds and the wanted vectors of a whole, well-formed transient."""
+def open_raw(path: Path, wanted: list[str], axis: str, analysis: str) -> RawRead:
+    """A raw file of one analysis, whose first vector is axis, holding every wanted vector."""
     if not path.is_file():
         raise MeasureError(f"no raw file at {path}")
 
@@ -24,11 +24,17 @@ def read_transient(path: Path, wanted: list[str]) -> tuple[np.ndarray, dict[str,
         names = [name.lower() for name in raw.get_trace_names()]
     except Exception as error:
         raise MeasureError(f"cannot read {path}: {type(error).__name__}: {error}") from None
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path} holds no transient, its first vector is {names[:1]}")
+    if not names or names[0] != axis:
+        raise MeasureError(f"{path} holds no {analysis}, its first vector is {names[:1]}")
     missing = [name for name in wanted if name not in names]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return raw
+
+
+def read_transient(path: Path, wanted: list[str]) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Time in seconds and the wanted vectors of a whole, well-formed transient."""
+    raw = open_raw(path, wanted, "time", "transient")
 
     # Check the points against the header
     try:

@@ -9,14 +9,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from spicelib import RawRead
 
 from birail.kits import get_kit, known_kits
 from birail.measure.bench import corner_and_supply, report, run_files, simulate
 from birail.measure.decision import TYPES as LATCHES
 from birail.measure.decision import LatchType, crossing
 from birail.measure.levels import pair_levels
-from birail.measure.raw import MeasureError, read_transient
+from birail.measure.raw import MeasureError, open_raw, read_transient
 from birail.primitives import Multiplexer, cells
 
 # Pairs N of the group and the capacitance of each bit line
@@ -351,20 +350,7 @@ def measure(path: Path, mux: Multiplexer, vdd: float) -> tuple[list[tuple[str, s
 def read_input(path: Path, mux: Multiplexer) -> dict[str, complex]:
     """Each input source's current at the one frequency of a whole, well-formed AC run."""
     wanted = input_vectors(mux)
-    if not path.is_file():
-        raise MeasureError(f"no raw file at {path}")
-
-    # Catch every failure of the reader, as read_transient does
-    try:
-        raw = RawRead(path, traces_to_read=wanted, dialect="ngspice", verbose=False)
-        names = [name.lower() for name in raw.get_trace_names()]
-    except Exception as error:
-        raise MeasureError(f"cannot read {path}: {type(error).__name__}: {error}") from None
-    if names[:1] != ["frequency"]:
-        raise MeasureError(f"{path} holds no AC run, its first vector is {names[:1]}")
-    missing = [name for name in wanted if name not in names]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    raw = open_raw(path, wanted, "frequency", "AC run")
     try:
         frequency = np.asarray(raw.get_wave("frequency"))
         currents = {name: np.asarray(raw.get_wave(name)) for name in wanted}

@@ -2,7 +2,7 @@
 
 birail-rom-primitives is a Python library of layout primitives for a charge-recycling ROM (CR-ROM) read path, drawn for SKY130 and for IHP SG13G2 from one source. A CR-ROM reads each bit as the sign of a small differential on a pair of bit lines, and stacks several pairs between the supply and ground so that the charge taken from the supply is used once by every pair on its way down (A Low Power Charge-Recycling ROM Architecture, section 2.1). The library is meant for coefficient ROMs in ultra-low-power sensor chips.
 
-So far the library holds the cells that the array is tiled from, an array tile that proves they abut, the two latch sense amplifiers with their guard rings, and the ladder model of the group. The multiplexers, timer, latches and the 16-row group are still to come, as `signoff/pending` lists.
+So far the library holds the cells that the array is tiled from, an array tile that proves they abut, the two pass multiplexers, the two latch sense amplifiers with their guard rings, and the ladder model of the group. The timer, the row path, the output latches and the 16-row group are still to come, as `signoff/pending` lists.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ You need Python 3.11, GNU Make, ngspice, Magic, Netgen and the `signoff` command
 | `make` | builds the layout (GDS) and the schematic (SPICE) of every signed-off cell on both kits into `build/sky130/` and `build/sg13g2/` |
 | `make test` | runs the pytest tests and `signoff run` on both kits' configurations |
 
-`make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench`, `make equalize-bench` and `make decision-bench` run the link bench, the equalize bench and the decision bench described below. `make mismatch-study` runs the sense amplifiers' input-pair study of `doc/sense-amp.md`, and `make monte-carlo SAMPLES=N` runs N samples of the offset bench at tt on both kits and writes `build/monte-carlo/report.md` with a histogram beside it. None of them runs in CI.
+`make extracted` writes the extracted netlist of every cell into `build/sky130/extracted/` and `build/sg13g2/extracted/` with `signoff extract`, and `make test` runs it before the tests. `make link-bench`, `make equalize-bench`, `make decision-bench` and `make transfer-bench` run the link bench, the equalize bench, the decision bench and the transfer bench described below. `make mismatch-study` runs the sense amplifiers' input-pair study of `doc/sense-amp.md`, and `make monte-carlo SAMPLES=N` runs N samples of the offset bench at tt on both kits and writes `build/monte-carlo/report.md` with a histogram beside it. None of them runs in CI.
 
 ### Using the library from your own script
 
@@ -36,7 +36,7 @@ The command-line tools run the same way, for example `.venv/bin/python -m birail
 
 The project's sign-off is the `signoff` command of this machine, run on `signoff/crrom_sky130.toml` and `signoff/crrom_sg13g2.toml`. A configuration is signed off only when the last line of its run reads SIGNOFF PASS. Anything that is not built or not met yet stands in `signoff/pending`, which CI prints.
 
-Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all fourteen cells, the offset rows of both sense amplifiers pass at every corner, every planted fault below is caught, and the open items are the specification's rows of the blocks that are not built yet, as listed in `signoff/pending`.
+Today both kits end SIGNOFF OPEN. DRC, LVS and extraction pass for all sixteen cells, the offset rows of both sense amplifiers pass at every corner, every planted fault below is caught, and the open items are the specification's rows of the blocks that are not built yet, as listed in `signoff/pending`.
 
 ### Planted faults
 
@@ -64,6 +64,7 @@ A test case that fails on the present design stays in the tests, marked as expec
 | test | cases | what it finds |
 |---|---|---|
 | `test_extracted_matched_nets_balance` in `tests/test_guarded_rows.py` | `sense_amp_nmos` on both kits | X and Y of the extracted NMOS-type latch differ by 2.5% on SKY130 and 2.1% on SG13G2, against the test's 2%. In the input row each X stub stands between two TAIL stubs while the two Y stubs stand side by side. |
+| `test_extracted_shares_of_both_signs_agree` in `tests/test_transfer.py` | `mux4to2_pmos` into `sense_amp_nmos` on SKY130 at tt, after extraction | The two split signs' shares differ by more than the test's 2%. In `make transfer-bench` at commit f1f8155 pair 1 gave 0.534 with BL high against 0.495 with BLB high, and pair 2 gave 0.549 against 0.490. In the extracted sense amplifiers of both kits the input short's gate couples 0.29 to 0.41 fF to INP and 0.03 to 0.07 fF to INN, so the short's release leaves a differential of one sign on the inputs before the select turns on. |
 
 ### Flow time
 
@@ -102,6 +103,8 @@ Every cell comes from a parameterised generator in `src/birail/primitives/`. One
 | `array_tile` | two rows of four cell pairs with mixed data and the equalizer row, signed off whole |
 | `sense_amp_nmos` | clocked latch with an NMOS input pair, for pairs 1 and 2 |
 | `sense_amp_pmos` | clocked latch with a PMOS input pair, for pairs 3 and 4 |
+| `mux4to2_pmos` | four PMOS pass devices that take pair 1 or pair 2 to `sense_amp_nmos` |
+| `mux4to2_nmos` | four NMOS pass devices that take pair 4 or pair 3 to `sense_amp_pmos` |
 | `guard_ring` | a substrate-tap ring around one NMOS device, the ring generator's signed-off size |
 
 In a cell pair, device A joins the pair's high line to the link node above (UP) and device B joins the low line to the link node below (DN). For data 1 the high line is BL, and for data 0 it is BLB. The two data versions differ only in via1. `tests/test_wiring.py` holds every built netlist to this rule, and `tests/test_data_layer.py` holds the two layouts of each pair to a difference in via1 alone.
@@ -233,6 +236,63 @@ The offset bench finds the input offset of both latch types after extraction, wi
 
 Each value is the bound of mean plus or minus 3 sigma, of larger magnitude, that the row judges. The figures come from `signoff run` of the CI run at commit 41ffbd6.
 
+## Multiplexers
+
+`mux4to2_pmos` takes pair 1 in step A or pair 2 in step B to the inputs of `sense_amp_nmos`, and `mux4to2_nmos` takes pair 4 in step A or pair 3 in step B to the inputs of `sense_amp_pmos`. Each pair has one pass device from BL to OUTP and one from BLB to OUTN, at the cell devices' size. Each cell is two pair columns wide at the array's pitch, so that it stands under the array's bottom row, mirrored onto its VSS rail, and the bit lines run straight into it. `doc/multiplexer.md` describes the circuit, the layout and the choice of one device a line on the inner pairs.
+
+| port | `mux4to2_pmos` | `mux4to2_nmos` |
+|---|---|---|
+| BL1 to BLB2, or BL3 to BLB4 | the bit lines of pairs 1 and 2 | the bit lines of pairs 3 and 4 |
+| SELA_B or SELA | low passes pair 1 | high passes pair 4 |
+| SELB_B or SELB | low passes pair 2 | high passes pair 3 |
+| OUTP, OUTN | to INP and INN of `sense_amp_nmos` | to INP and INN of `sense_amp_pmos` |
+| VSS, VDD | substrate tap and n-well tap | substrate tap and n-well tap |
+
+`tests/test_multiplexer.py` checks in the built schematic and the extracted netlist that each device joins its line to its output on the right select and body, and that the bit-line pins of the two cells side by side lie at the x positions of the array tile's bit lines.
+
+### Transfer bench
+
+The transfer bench presets two 25 fF lines of each pair at the pair's level, split by the specification's differential floor of 0.6 VCC / (N + 1), and the latch inputs shorted at the level of the multiplexer's other pair. It then releases the short, turns the pair's select on for a 2 ns window and off again, with the latch held off. `doc/multiplexer.md` defines each figure. Each run takes two level sets, the complete-sharing ladder and the ladder model's ss_cold row of the kit with the middle link incomplete.
+
+These figures come from `make transfer-bench` in a clean clone of commit f1f8155. Share and settle time are given for the complete set and the model set. The split change and both injections are of the complete set. The model set's split change and differential injection lie within 1 mV of them, and its injection within 3 mV. The input capacitance is measured once a pair, at the complete set's level. Split change and injections are in mV, and the input capacitance is in fF.
+
+| kit | type | corner | view | pair | share | settle time (ns) | split change | injection | differential injection | input capacitance |
+|---|---|---|---|---|---|---|---|---|---|---|
+| SKY130 | PMOS | tt | schematic | 1 | 0.792 / 0.794 | 0.06 / 0.06 | -45 | +95.8 | +2.6 | 4.9 |
+| SKY130 | PMOS | tt | schematic | 2 | 0.815 / 0.815 | 0.18 / 0.18 | -40 | +74.9 | +18.2 | 4.8 |
+| SKY130 | PMOS | tt | extracted | 1 | 0.495 / 0.495 | 0.17 / 0.18 | -109 | +27.6 | -1.1 | 24.0 |
+| SKY130 | PMOS | tt | extracted | 2 | 0.490 / 0.490 | 0.34 / 0.35 | -110 | +27.1 | -1.1 | 23.9 |
+| SKY130 | PMOS | ss_cold | schematic | 1 | 0.784 / 0.787 | 0.07 / 0.07 | -42 | +62.1 | +4.6 | 4.9 |
+| SKY130 | PMOS | ss_cold | schematic | 2 | 0.801 / 0.785 | 0.95 / not settled | -35 | +41.5 | +15.0 | 4.9 |
+| SKY130 | PMOS | ss_cold | extracted | 1 | 0.493 / 0.494 | 0.21 / 0.23 | -99 | +18.6 | -1.1 | 24.1 |
+| SKY130 | PMOS | ss_cold | extracted | 2 | 0.488 / 0.486 | 0.89 / 1.01 | -99 | +18.2 | -1.1 | 24.0 |
+| SKY130 | NMOS | tt | schematic | 4 | 0.728 / 0.728 | 0.03 / 0.03 | -59 | -74.6 | +2.3 | 8.4 |
+| SKY130 | NMOS | tt | schematic | 3 | 0.732 / 0.732 | 0.07 / 0.07 | -58 | -68.0 | +7.2 | 8.7 |
+| SKY130 | NMOS | tt | extracted | 4 | 0.433 / 0.433 | 0.06 / 0.06 | -122 | -28.7 | -1.7 | 31.1 |
+| SKY130 | NMOS | tt | extracted | 3 | 0.426 / 0.426 | 0.10 / 0.10 | -124 | -29.3 | -0.9 | 31.4 |
+| SKY130 | NMOS | ss_cold | schematic | 4 | 0.720 / 0.720 | 0.03 / 0.03 | -54 | -58.3 | +4.5 | 8.9 |
+| SKY130 | NMOS | ss_cold | schematic | 3 | 0.718 / 0.718 | 0.11 / 0.11 | -55 | -50.8 | +7.1 | 9.3 |
+| SKY130 | NMOS | ss_cold | extracted | 4 | 0.432 / 0.432 | 0.07 / 0.07 | -110 | -22.9 | -1.3 | 31.6 |
+| SKY130 | NMOS | ss_cold | extracted | 3 | 0.421 / 0.421 | 0.14 / 0.14 | -113 | -23.4 | -0.8 | 32.0 |
+| SG13G2 | PMOS | tt | schematic | 1 | 0.803 / 0.803 | 0.05 / 0.05 | -28 | +81.3 | -0.2 | 5.8 |
+| SG13G2 | PMOS | tt | schematic | 2 | 0.805 / 0.805 | 0.14 / 0.14 | -28 | +78.2 | +2.3 | 5.7 |
+| SG13G2 | PMOS | tt | extracted | 1 | 0.413 / 0.412 | 0.17 / 0.17 | -84 | +11.5 | -1.0 | 34.5 |
+| SG13G2 | PMOS | tt | extracted | 2 | 0.395 / 0.396 | 0.29 / 0.28 | -87 | +11.6 | -1.2 | 34.4 |
+| SG13G2 | PMOS | ss_cold | schematic | 1 | 0.804 / 0.804 | 0.06 / 0.06 | -25 | +69.6 | +1.6 | 5.8 |
+| SG13G2 | PMOS | ss_cold | schematic | 2 | 0.806 / 0.806 | 0.37 / 0.33 | -25 | +65.4 | +2.8 | 5.7 |
+| SG13G2 | PMOS | ss_cold | extracted | 1 | 0.413 / 0.412 | 0.22 / 0.23 | -76 | +9.8 | -0.9 | 34.5 |
+| SG13G2 | PMOS | ss_cold | extracted | 2 | 0.395 / 0.395 | 0.54 / 0.52 | -78 | +9.9 | -1.1 | 34.4 |
+| SG13G2 | NMOS | tt | schematic | 4 | 0.790 / 0.790 | 0.03 / 0.03 | -30 | -86.9 | -1.9 | 6.3 |
+| SG13G2 | NMOS | tt | schematic | 3 | 0.793 / 0.793 | 0.09 / 0.08 | -30 | -87.5 | +1.1 | 6.2 |
+| SG13G2 | NMOS | tt | extracted | 4 | 0.410 / 0.409 | 0.08 / 0.08 | -85 | -15.9 | -1.2 | 33.9 |
+| SG13G2 | NMOS | tt | extracted | 3 | 0.391 / 0.392 | 0.15 / 0.15 | -88 | -16.1 | -1.0 | 33.8 |
+| SG13G2 | NMOS | ss_cold | schematic | 4 | 0.792 / 0.792 | 0.04 / 0.04 | -27 | -77.7 | +0.4 | 6.3 |
+| SG13G2 | NMOS | ss_cold | schematic | 3 | 0.795 / 0.794 | 0.22 / 0.20 | -27 | -75.1 | +2.3 | 6.2 |
+| SG13G2 | NMOS | ss_cold | extracted | 4 | 0.409 / 0.408 | 0.12 / 0.12 | -77 | -13.6 | -1.2 | 33.9 |
+| SG13G2 | NMOS | ss_cold | extracted | 3 | 0.389 / 0.390 | 0.29 / 0.28 | -79 | -13.7 | -0.9 | 33.8 |
+
+After extraction every pair settles within 1.01 ns of its 2 ns window, and 39% to 50% of the split reaches the latch inputs from lines of 25 fF. The share follows C_line / (C_line + C_in), since each extracted latch input carries 24 to 34 fF, of which the multiplexer's wiring is 2.8 to 3.9 fF. In the block the word line stays on through the select window and refills the lines, so the bench's isolated lines show the least share. On the schematic the latch inputs carry only 5 to 9 fF. There the model set's pair 2 on SKY130 at ss_cold has not settled by the end of the window, and `make transfer-bench` reports that run as failed.
+
 ## Layout on each kit
 
 On SKY130 the project draws every device from the kit module's rules with klayout.db (diffusion, poly, contacts, local interconnect, implants, well and taps). On SG13G2 the transistors are the kit's SG13_dev PCells, placed with klayout.db from a plain Python process. Every layer number and rule value lives in `src/birail/kits/`.
@@ -339,10 +399,10 @@ Against a line of 25 fF, a full-swing edge on 0.2 fF moves a line by about 14 mV
 | `src/birail/primitives/` | the cell generators |
 | `src/birail/model/` | the sympy ladder model and its kit runs |
 | `src/birail/checks/` | readers and checks of the built views, and the kit rule tables held to the kits' decks |
-| `src/birail/measure/` | the measures that turn a bench's raw file into figures, the decision and offset benches with what they share, and the sense amplifiers' studies |
+| `src/birail/measure/` | the measures that turn a bench's raw file into figures, the decision, offset and transfer benches with what they share, and the sense amplifiers' studies |
 | `benches/` | ngspice decks |
 | `rules/` | the project's own layout rules in KLayout Python |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest tests |
 | `tests/faults/` | the planted faults, as patches |
-| `doc/` | the design review table, the model page, the sense-amplifier page and the bench pages |
+| `doc/` | the design review table, the model page, the sense-amplifier and multiplexer pages and the bench pages |
