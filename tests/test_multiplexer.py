@@ -30,6 +30,13 @@ PARALLEL = {
 }
 BODIES = {"nmos": "VSS", "pmos": "VDD"}
 
+# Largest difference in fF between OUTP's and OUTN's capacitance to one select
+# Drawn as it is, the extraction gives up to 0.05 fF on SKY130 and 0.04 fF on
+# SG13G2. Without the VDD shield OUTP of mux4to2_pmos carries 0.27 fF (SKY130)
+# and 0.55 fF (SG13G2) more, and with the strips one space above the landings
+# OUTN carried 0.08 to 0.12 fF more.
+SELECT_COUPLING_FF = 0.06
+
 
 def expected(kit_name: str, kind: str) -> Counter:
     table = PASSES[kind] + (PARALLEL[kind] if INNER_PARALLEL[kit_name][kind] else [])
@@ -86,6 +93,38 @@ def test_extracted_layout_joins_each_line_to_its_output(kit_name, kind):
     devices = flatten_netlist(path.read_text(), get_kit(kit_name), name, str(path), parasitics=True)
     print(f"  {len(devices)} devices")
     compare(kit_name, kind, devices)
+
+
+def coupling(path: Path) -> dict[frozenset[str], float]:
+    """The capacitance in fF between each two nets of an extracted netlist."""
+    table: dict[frozenset[str], float] = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or not words[0].lower().startswith("c"):
+            continue
+        if len(words) != 4:
+            pytest.fail(f"{path} line {number}: cannot read capacitor '{line}'")
+        nets = frozenset(words[1:3])
+        table[nets] = table.get(nets, 0.0) + float(words[3]) * 1e15
+    return table
+
+
+@pytest.mark.parametrize("kind", TYPES)
+@pytest.mark.parametrize("kit_name", KITS)
+def test_extracted_outputs_couple_alike_to_each_select(kit_name, kind):
+    name = f"mux4to2_{kind}"
+    path = ROOT / "build" / kit_name / "extracted" / f"{name}.spice"
+    print(f"\n{kit_name} {name}: OUTP and OUTN to each select, at most {SELECT_COUPLING_FF} fF apart")
+    if not path.is_file():
+        pytest.fail(f"no extracted netlist at {path}; run make extracted")
+    table = coupling(path)
+    selects = cells(get_kit(kit_name))[name].selects
+    differences = []
+    for select in selects:
+        outp, outn = (table.get(frozenset((output, select)), 0.0) for output in ("OUTP", "OUTN"))
+        print(f"  {select}: OUTP {outp:.3f} fF, OUTN {outn:.3f} fF")
+        differences.append(abs(outp - outn))
+    assert max(differences) <= SELECT_COUPLING_FF
 
 
 @pytest.mark.parametrize("kit_name", KITS)

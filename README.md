@@ -54,6 +54,7 @@ signoff's faults check applies each patch of `tests/faults/` to a copy of the pr
 | `long_gate_endcap` | runs every gate poly 0.42 um further past its diffusion on the left, which widens the cells and still passes DRC and LVS | `test_built_cell_keeps_clear_of_its_edges` in `tests/test_template.py` | SKY130 |
 | `missing_guard_ring` | draws the substrate-tap ring of `sense_amp_nmos` into a cell that nothing places, so that its NMOS devices stand outside any ring | the project's rule `rules/guard_ring.py` on the rebuilt cell | both |
 | `quarter_width_input` | draws both fingers of the INP device of one latch type at a quarter of their width in schematic and layout, `sense_amp_nmos` on SKY130 and `sense_amp_pmos` on SG13G2 | the offset row of that type, `offset_nmos` on SKY130 and `offset_pmos` on SG13G2 | both |
+| `unshielded_outputs` | draws both multiplexers without the VDD shield between the select strips and the output buses, which still passes DRC and LVS | `test_extracted_outputs_couple_alike_to_each_select` in `tests/test_multiplexer.py`, on `mux4to2_pmos` after a new extraction | both |
 
 A quarter of SKY130's 1.5 um finger is under the kit's least width of 0.42 um, so that kit's `quarter_width_input` draws 0.42 um fingers, 28% of the width. signoff runs a fault that names a row at every corner and sample of that row, so each `quarter_width_input` repeats the 120 runs of its offset row. `rewired_cell` must also fail the words row of its pattern. That part waits for the 16-row group and stays in `signoff/pending`. The rewired link cell is held to LVS alone, which catches it.
 
@@ -248,11 +249,11 @@ Each value is the bound of mean plus or minus 3 sigma, of larger magnitude, that
 | OUTP, OUTN | to INP and INN of `sense_amp_nmos` | to INP and INN of `sense_amp_pmos` |
 | VSS, VDD | substrate tap and n-well tap | substrate tap and n-well tap |
 
-`tests/test_multiplexer.py` checks in the built schematic and the extracted netlist that each device joins its line to its output on the right select and body, and that the bit-line pins of the two cells side by side lie at the x positions of the array tile's bit lines.
+`tests/test_multiplexer.py` checks in the built schematic and the extracted netlist that each device joins its line to its output on the right select and body, and that the bit-line pins of the two cells side by side lie at the x positions of the array tile's bit lines. It also holds OUTP and OUTN of the extracted cells alike in their capacitance to each select, to the bound that `doc/multiplexer.md` gives.
 
 ### Transfer bench
 
-The transfer bench presets two 25 fF lines of each pair at the pair's level, split by the specification's differential floor of 0.6 VCC / (N + 1), and the latch inputs shorted at the level of the multiplexer's other pair. It then releases the short, turns the pair's select on for a 2 ns window and off again, with the latch held off. `doc/multiplexer.md` defines each figure. Each run takes two level sets, the complete-sharing ladder and the ladder model's ss_cold row of the kit with the middle link incomplete.
+The transfer bench takes a pair's split from two preset lines through the multiplexer into the latch inputs, with the latch held off, and then turns the select off again. `doc/multiplexer.md` describes its deck and defines each figure. Each run takes two level sets, the complete-sharing ladder and the ladder model's ss_cold row of the kit with the middle link incomplete.
 
 These figures come from `make transfer-bench` in a clean clone of commit f1f8155. Share and settle time are given for the complete set and the model set. The split change and both injections are of the complete set. The model set's split change and differential injection lie within 1 mV of them, and its injection within 3 mV. The input capacitance is measured once a pair, at the complete set's level. Split change and injections are in mV, and the input capacitance is in fF.
 
@@ -291,7 +292,7 @@ These figures come from `make transfer-bench` in a clean clone of commit f1f8155
 | SG13G2 | NMOS | ss_cold | extracted | 4 | 0.409 / 0.408 | 0.12 / 0.12 | -77 | -13.6 | -1.2 | 33.9 |
 | SG13G2 | NMOS | ss_cold | extracted | 3 | 0.389 / 0.390 | 0.29 / 0.28 | -79 | -13.7 | -0.9 | 33.8 |
 
-After extraction every pair settles within 1.01 ns of its 2 ns window, and 39% to 50% of the split reaches the latch inputs from lines of 25 fF. The share follows C_line / (C_line + C_in), since each extracted latch input carries 24 to 34 fF, of which the multiplexer's wiring is 2.8 to 3.9 fF. In the block the word line stays on through the select window and refills the lines, so the bench's isolated lines show the least share. On the schematic the latch inputs carry only 5 to 9 fF. There the model set's pair 2 on SKY130 at ss_cold has not settled by the end of the window, and `make transfer-bench` reports that run as failed.
+After extraction every pair settles within 1.01 ns, about half of its window, and 39% to 50% of the split reaches the latch inputs. The share follows C_line / (C_line + C_in), since each extracted latch input carries 24 to 34 fF, of which the multiplexer's wiring is 2.8 to 3.9 fF. In the block the word line stays on through the select window, and the cells refill the lines (Charge-recycling ROM read path, section "Read path"), which this bench of isolated lines leaves out. On the schematic the latch inputs carry only 5 to 9 fF. There the model set's pair 2 on SKY130 at ss_cold has not settled by the end of the window, and `make transfer-bench` reports that run as failed.
 
 ## Layout on each kit
 

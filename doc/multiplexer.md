@@ -1,6 +1,6 @@
 # Pass multiplexers
 
-The read path senses the four pairs of a group with two latches, in two steps (Charge-recycling ROM read path, section "Read path"). `mux4to2_pmos` takes pair 1 in step A or pair 2 in step B to the inputs of `sense_amp_nmos`. `mux4to2_nmos` takes pair 4 in step A or pair 3 in step B to the inputs of `sense_amp_pmos`. The PMOS type passes the pairs above VCC/2 and the NMOS type the pairs below, because a device of the other type would barely conduct at those levels (A Low Power Charge-Recycling ROM Architecture, section 2.2).
+The read path senses the four pairs of a group with two latches, in two steps (Charge-recycling ROM read path, section "Read path"). `mux4to2_pmos` takes pair 1 in step A or pair 2 in step B to the inputs of `sense_amp_nmos`. `mux4to2_nmos` takes pair 4 in step A or pair 3 in step B to the inputs of `sense_amp_pmos`. The PMOS type passes the pairs above VCC/2 and the NMOS type the pairs below, since an NMOS device cannot pass a level near VCC (Charge-recycling ROM read path, section "Read path").
 
 ## Circuit
 
@@ -25,6 +25,8 @@ Each multiplexer is two pair columns wide, at the pitch of the array's cell pair
 Each device row is a cell-pair row of data 1, so device A joins BL to OUTP and device B joins BLB to OUTN. A second-metal drop takes each column's OUTP up to its bus from device A's lower landing, and its OUTN from device B's upper landing. Each select's gate strip covers only its own column and ends half a first-metal space short of the column's edges. Reach it from outside the cell with a via.
 
 The VDD shield lies between the gate strips and the OUTP bus and is tied to the VDD rail in each column, so that each bus has VDD on one side and the other bus on the other. Device B's upper landing, which is OUTN, still lies nearer the strip than device A's lower landing, which is OUTP. Each gate strip therefore sits three first-metal spaces above its row's upper landings, where the cell pairs keep one. In `signoff extract` of a working copy before commit f1f8155, the strip at one space left OUTN with 0.08 fF (SKY130) and 0.12 fF (SG13G2) more to each select than OUTP. At three spaces, in the extraction that `make transfer-bench` ran at commit f1f8155, OUTN carries 0.04 to 0.05 fF (SKY130) and 0.03 to 0.04 fF (SG13G2) more. Such a difference puts a differential onto the floating latch inputs at each select's falling edge, and the transfer bench below measures it.
+
+`tests/test_multiplexer.py` reads the built schematic and the extracted netlist and checks that each device joins its line to its output on the right select and body, and that the bit-line pins of the two multiplexers side by side lie at the x positions of the array tile's bit lines. It also reads the extracted capacitance of OUTP and of OUTN to each select and fails when the two differ by more than 0.06 fF. The `unshielded_outputs` fault draws the cells without the shield, and that test must fail on `mux4to2_pmos`. In the NMOS type the select strips lie in the NMOS slot, well below the buses, so the shield changes little there. `tests/test_template.py` holds both cells to the template's edge margins and gate endcaps, column by column.
 
 ## Transfer bench
 
@@ -62,6 +64,4 @@ The inner pair of each multiplexer, pair 2 on the PMOS type and pair 3 on the NM
 
 These are the extracted cells at ss_cold. Every single device settles within half of its 2 ns window. The parallel device shortens the slowest settling, SKY130's pair 2, by about 9%, and it raises the differential injection at the select's off edge 2.5 to 3.8 times. On the NMOS type it also lowers the share by 0.014 to 0.026. The multiplexers therefore keep one device a line, and carry only their two selects on both kits.
 
-On the schematic the latch inputs carry about 5 fF instead of 24 to 34 fF. The lines then barely move toward the inputs, so the inputs end nearer the lines' own level, where a PMOS device passing pair 2 on SKY130 sits near its threshold. In that run the single device on the model set's pair 2 had not settled by the end of the window, and the parallel version settled in 0.92 ns. The extracted cells are what the block uses, so the schematic result does not change the decision, but it shows that pair 2 on SKY130 has the least margin. The bench is the one to run again when the latch inputs shrink.
-
-`tests/test_multiplexer.py` reads the built schematic and the extracted netlist and checks that each device joins its line to its output on the right select and body, and that the bit-line pins of the two multiplexers side by side lie at the x positions of the array tile's bit lines. `tests/test_template.py` holds both cells to the template's edge margins and gate endcaps, column by column.
+On the schematic the SKY130 PMOS type's latch inputs carry about 5 fF instead of 24 fF. The likely cause of what follows is that the lines then hardly move toward the inputs, so the inputs must come almost to the lines' own level, where a PMOS device passing pair 2 on SKY130 sits near its threshold. In that run the single device on the model set's pair 2 had not settled by the end of the window, and the parallel version settled in 0.92 ns. The extracted cells are what the block uses, so the schematic result does not change the decision, but it shows that pair 2 on SKY130 has the least margin. The bench is the one to run again when the latch inputs shrink.
