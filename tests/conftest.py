@@ -1,11 +1,14 @@
 """Cells built once for the test session."""
 from __future__ import annotations
 
+import contextlib
+import io
 import os
 import re
 import shutil
 import subprocess
 import sys
+from collections.abc import Callable
 from pathlib import Path
 
 import pytest
@@ -103,6 +106,42 @@ def bench_command(module: str, arguments: list[str], settings: dict[str, str]) -
     for line in others:
         print(f"  said: {line}")
     return done.returncode, figures, others
+
+
+def bench_in_process(main: Callable[[list[str]], int], arguments: list[str],
+                     settings: dict[str, str]) -> tuple[int, dict[str, float], list[str]]:
+    """Exit code, figures and other lines of a command bench's main, run in this process.
+
+    The settings stand in the environment only for the call. This saves
+    the start of a Python process and its imports, some seconds a call,
+    for tests that measure written raw files.
+    """
+    saved = {name: os.environ.get(name) for name in settings}
+    output = io.StringIO()
+    os.environ.update(settings)
+    try:
+        with contextlib.redirect_stdout(output), contextlib.redirect_stderr(output):
+            try:
+                code = main(arguments)
+            except SystemExit as stop:
+                code = stop.code if isinstance(stop.code, int) else 1
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+    figures, others = {}, []
+    for line in output.getvalue().splitlines():
+        found = re.fullmatch(rf"(\w+) = ({NUMBER})", line)
+        if found:
+            figures[found[1]] = float(found[2])
+        else:
+            others.append(line)
+    print(f"  exit {code}, {len(figures)} figures")
+    for line in others:
+        print(f"  said: {line}")
+    return code, figures, others
 
 
 def signoff_settings(folder: Path, netlist: str, kit_name: str, volts: float, models: bool,

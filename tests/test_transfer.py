@@ -19,7 +19,7 @@ from birail.measure.transfer import (AC_HERTZ, AC_VOLTS, EDGE_NS, LINE_FARADS, S
                                      SPLIT_SHARE, STEP_NS, STOP_NS, TYPES, WINDOW_NS)
 from birail.primitives import cells
 
-from conftest import bench_command, signoff_settings
+from conftest import bench_command, bench_in_process, signoff_settings
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE_FOLDER = ROOT / "tests" / "cases" / "transfer"
@@ -69,13 +69,13 @@ def prepare(folder: Path, netlist: str, models: bool = False, corner: str = "tt"
 
 def command(settings: dict[str, str], kind: str, raw: Path | None = None,
             input_raw: Path | None = None) -> tuple[int, dict[str, float], list[str]]:
-    """Exit code, figures and other lines of the bench's command."""
+    """Exit code, figures and other lines of the bench's command, run in this process."""
     arguments = ["--kit", KIT, "--type", kind]
     if raw is not None:
         arguments += ["--raw", str(raw)]
     if input_raw is not None:
         arguments += ["--input-raw", str(input_raw)]
-    return bench_command("birail.measure.transfer", arguments, settings)
+    return bench_in_process(transfer.main, arguments, settings)
 
 
 def ideal_netlist() -> str:
@@ -568,7 +568,7 @@ def extracted_run(tmp_path_factory) -> tuple[int, dict[str, float], list[str], f
     print("\nsky130 extracted mux4to2_pmos into sense_amp_nmos at tt")
     settings = prepare(tmp_path_factory.mktemp("extracted"), extracted_netlist(), models=True)
     start, used = time.monotonic(), processor_seconds()
-    code, figures, said = command(settings, "pmos")
+    code, figures, said = bench_command("birail.measure.transfer", ["--kit", KIT, "--type", "pmos"], settings)
     seconds = processor_seconds() - used
     print(f"  bench took {time.monotonic() - start:.1f} s, {seconds:.1f} s of processor time")
     return code, figures, said, seconds

@@ -71,22 +71,22 @@ A test case that fails on the present design stays in the tests, marked as expec
 
 The specification gives a whole CI run 60 minutes. A CI machine may have only 2 cores, so the design plans for `make test` to stay under 100 core-minutes, which leaves the rest of the 120 for the install and for a slower machine. `.ci/run` prints its elapsed time as its last line, and `make test` prints the name and result of each test.
 
-The times below come from the `signoff run` of each kit within `.ci/run` in a clean clone of commit 41ffbd6, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it.
+The times below come from the `signoff run` of each kit within `.ci/run` in a clean clone of commit 1b7bebd, once with all 8 cores of the machine and once held to 2 cores with `taskset -c 0,1`. Each check's time is the one that signoff prints for it.
 
 | check | SKY130, 8 cores | SKY130, 2 cores | SG13G2, 8 cores | SG13G2, 2 cores |
 |---|---|---|---|---|
 | lock | 0 s | 0 s | 0 s | 0 s |
-| drc | 5 s | 7 s | 7 s | 15 s |
-| lvs | 1 s | 6 s | 1 s | 5 s |
-| pex | 1 s | 6 s | 1 s | 5 s |
-| spec | 30 s | 125 s | 51 s | 206 s |
-| faults | 261 s | 311 s | 440 s | 458 s |
+| drc | 6 s | 12 s | 7 s | 20 s |
+| lvs | 2 s | 9 s | 1 s | 7 s |
+| pex | 2 s | 9 s | 1 s | 7 s |
+| spec | 35 s | 150 s | 46 s | 206 s |
+| faults | 274 s | 355 s | 406 s | 426 s |
 
-The whole `.ci/run` took 1076 s on 8 cores and 1406 s held to 2 cores, and both ended green. Held to 2 cores it used about 47 core-minutes of the 100 that the design plans for. The pytest tests took 216 s of that on 8 cores and 221 s on 2.
+The whole `.ci/run` took 1274 s on 8 cores and 1560 s held to 2 cores, and both ended green. Held to 2 cores it used about 52 core-minutes of the 100 that the design plans for. The pytest tests took 412 s of that on 8 cores and 350 s on 2. At commit f1f8155 `tests/test_transfer.py` alone took 104 s outside CI, since its tests started a Python process for each raw file they measured. The commit after 1b7bebd runs those in the pytest process, and the file then took 26 s in a run held to 6 cores beside another CI run.
 
-The offset bench is most of the rest. Its 120 runs a kit make up the spec check, and each kit's `quarter_width_input` fault repeats them, so the fault makes up about 244 s of SKY130's faults check and 418 s of SG13G2's on 8 cores. Those are the check's time less the 17 s and 22 s that all the other faults took at commit 6b0f330. One sample on one core of an otherwise idle machine, timed five times with `taskset -c 0`, the bench of commit 320b2d8 on the extracted cells of commit 810d0b8 at tt and seed 1, takes 1.4 to 1.7 s on SKY130 and 2.6 to 2.7 s on SG13G2. ngspice takes 1.2 to 1.5 s and 2.5 to 2.6 s of that, and loading the kit's models alone 0.16 to 0.18 s and 0.15 s. Both lie within the design's budgets of 6 s and 3 s a sample. The faults check took nearly as long on 8 cores as on 2, which suggests that signoff runs one fault's samples one after another, so a fault that names a row costs its row's whole serial time even on a large machine.
+The offset bench is most of the rest. Its 120 runs a kit make up the spec check, and each kit's `quarter_width_input` fault repeats them, so at commit 41ffbd6 the fault made up about 244 s of SKY130's faults check and 418 s of SG13G2's on 8 cores. Those are the check's times then, 261 s and 440 s, less the 17 s and 22 s that all the other faults took at commit 6b0f330. One sample on one core of an otherwise idle machine, timed five times with `taskset -c 0`, the bench of commit 320b2d8 on the extracted cells of commit 810d0b8 at tt and seed 1, takes 1.4 to 1.7 s on SKY130 and 2.6 to 2.7 s on SG13G2. ngspice takes 1.2 to 1.5 s and 2.5 to 2.6 s of that, and loading the kit's models alone 0.16 to 0.18 s and 0.15 s. Both lie within the design's budgets of 6 s and 3 s a sample. The faults check took nearly as long on 8 cores as on 2, which suggests that signoff runs one fault's samples one after another, so a fault that names a row costs its row's whole serial time even on a large machine.
 
-The benches and the studies that `make decision-bench`, `make mismatch-study` and `make monte-carlo` run stay outside CI. The decision bench's 16 runs took about 47 s one at a time at commit 810d0b8, the mismatch study about 8 minutes on 4 cores at commit aa28b26, and `make monte-carlo SAMPLES=1000 JOBS=8` 12 minutes at commit 810d0b8.
+The benches and the studies that `make decision-bench`, `make transfer-bench`, `make mismatch-study` and `make monte-carlo` run stay outside CI. The decision bench's 16 runs took about 47 s one at a time at commit 810d0b8, the mismatch study about 8 minutes on 4 cores at commit aa28b26, and `make monte-carlo SAMPLES=1000 JOBS=8` 12 minutes at commit 810d0b8.
 
 ## Cells
 
@@ -239,7 +239,7 @@ Each value is the bound of mean plus or minus 3 sigma, of larger magnitude, that
 
 ## Multiplexers
 
-`mux4to2_pmos` takes pair 1 in step A or pair 2 in step B to the inputs of `sense_amp_nmos`, and `mux4to2_nmos` takes pair 4 in step A or pair 3 in step B to the inputs of `sense_amp_pmos`. Each pair has one pass device from BL to OUTP and one from BLB to OUTN, at the cell devices' size. Each cell is two pair columns wide at the array's pitch, so that it stands under the array's bottom row, mirrored onto its VSS rail, and the bit lines run straight into it. `doc/multiplexer.md` describes the circuit, the layout and the choice of one device a line on the inner pairs.
+`mux4to2_pmos` takes pair 1 in step A or pair 2 in step B to the inputs of `sense_amp_nmos`, and `mux4to2_nmos` takes pair 4 in step A or pair 3 in step B to the inputs of `sense_amp_pmos`. Each pair has one pass device from BL to OUTP and one from BLB to OUTN, at the cell devices' size. Each cell is two pair columns wide at the array's pitch, so that it stands under the array's bottom row, mirrored onto its VSS rail, and the bit lines run straight into it. Each cell is 33.0 um² on SKY130 and 33.9 um² on SG13G2, as the LVS check of `signoff run` in the CI run at commit 1b7bebd gives. `doc/multiplexer.md` describes the circuit, the layout and the choice of one device a line on the inner pairs.
 
 | port | `mux4to2_pmos` | `mux4to2_nmos` |
 |---|---|---|
