@@ -95,17 +95,22 @@ def bench_command(module: str, arguments: list[str], settings: dict[str, str]) -
         pytest.fail("ngspice is not on the path")
     done = subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, capture_output=True, text=True,
                           env=os.environ | settings | {"PYTHONPATH": str(ROOT / "src"), "OMP_NUM_THREADS": "1"})
+    return bench_output(done.returncode, done.stdout + done.stderr)
+
+
+def bench_output(code: int, text: str) -> tuple[int, dict[str, float], list[str]]:
+    """Exit code, the figures printed as name = number, and every other line."""
     figures, others = {}, []
-    for line in (done.stdout + done.stderr).splitlines():
+    for line in text.splitlines():
         found = re.fullmatch(rf"(\w+) = ({NUMBER})", line)
         if found:
             figures[found[1]] = float(found[2])
         else:
             others.append(line)
-    print(f"  exit {done.returncode}, {len(figures)} figures")
+    print(f"  exit {code}, {len(figures)} figures")
     for line in others:
         print(f"  said: {line}")
-    return done.returncode, figures, others
+    return code, figures, others
 
 
 def bench_in_process(main: Callable[[list[str]], int], arguments: list[str],
@@ -131,17 +136,7 @@ def bench_in_process(main: Callable[[list[str]], int], arguments: list[str],
                 os.environ.pop(name, None)
             else:
                 os.environ[name] = value
-    figures, others = {}, []
-    for line in output.getvalue().splitlines():
-        found = re.fullmatch(rf"(\w+) = ({NUMBER})", line)
-        if found:
-            figures[found[1]] = float(found[2])
-        else:
-            others.append(line)
-    print(f"  exit {code}, {len(figures)} figures")
-    for line in others:
-        print(f"  said: {line}")
-    return code, figures, others
+    return bench_output(code, output.getvalue())
 
 
 def signoff_settings(folder: Path, netlist: str, kit_name: str, volts: float, models: bool,

@@ -11,7 +11,7 @@ import numpy as np
 from birail.kits import known_kits
 from birail.measure.bench import corner_and_supply, report, run_files, simulate
 from birail.measure.levels import pair_levels
-from birail.measure.raw import MeasureError, read_transient
+from birail.measure.raw import MeasureError, read_run
 
 INPUT_MV = 40.0
 PARTED_SHARE = 0.9
@@ -114,12 +114,7 @@ def deck(kit_name: str, latch: LatchType, corner: str, vdd: float, header: Path,
 
 def read_waves(path: Path, latch: LatchType) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Time in ns and every saved vector, in volts and amperes."""
-    time, waves = read_transient(path, vectors(latch))
-
-    # Allow for the rounding of the last step
-    if time[-1] < STOP_NS * 1e-9 * (1 - 1e-6):
-        raise MeasureError(f"{path} ends at {time[-1] * 1e9:.3f} ns, before the end of the reset at {STOP_NS:g} ns")
-    return time * 1e9, waves
+    return read_run(path, vectors(latch), STOP_NS, "the reset")
 
 
 def crossing(time: np.ndarray, values: np.ndarray, level: float, rising: bool, after: float = -np.inf) -> float | None:

@@ -52,3 +52,13 @@ def read_transient(path: Path, wanted: list[str]) -> tuple[np.ndarray, dict[str,
     if time[0] != 0 or np.any(np.diff(time) < 0):
         raise MeasureError(f"{path} has a time axis that does not run upward from 0")
     return time, waves
+
+
+def read_run(path: Path, wanted: list[str], stop_ns: float, end: str) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Time in ns and the wanted vectors of a transient that runs to stop_ns, the end of what it names."""
+    time, waves = read_transient(path, wanted)
+
+    # Allow for the rounding of the last step
+    if time[-1] < stop_ns * 1e-9 * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {time[-1] * 1e9:.3f} ns, before the end of {end} at {stop_ns:g} ns")
+    return time * 1e9, waves

@@ -15,7 +15,7 @@ from birail.measure.bench import corner_and_supply, report, run_files, simulate
 from birail.measure.decision import TYPES as LATCHES
 from birail.measure.decision import LatchType, crossing
 from birail.measure.levels import pair_levels
-from birail.measure.raw import MeasureError, open_raw, read_transient
+from birail.measure.raw import MeasureError, open_raw, read_run
 from birail.primitives import Multiplexer, cells
 
 # Pairs N of the group and the capacitance of each bit line
@@ -245,12 +245,7 @@ def input_deck(kit_name: str, kind: Transfer, corner: str, vdd: float, header: P
 
 def read_waves(path: Path, mux: Multiplexer) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Time in ns and every saved vector in volts."""
-    time, waves = read_transient(path, vectors(mux))
-
-    # Allow for the rounding of the last step
-    if time[-1] < STOP_NS * 1e-9 * (1 - 1e-6):
-        raise MeasureError(f"{path} ends at {time[-1] * 1e9:.3f} ns, before the end of the run at {STOP_NS:g} ns")
-    return time * 1e9, waves
+    return read_run(path, vectors(mux), STOP_NS, "the run")
 
 
 def window(time: np.ndarray, select: np.ndarray, vdd: float) -> tuple[float, float]:
