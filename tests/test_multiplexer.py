@@ -65,6 +65,15 @@ def compare(kit_name: str, kind: str, devices) -> None:
     assert have == want
 
 
+def extracted(kit_name: str, name: str) -> Path:
+    """The extracted netlist of a built cell, which make extracted writes."""
+    path = ROOT / "build" / kit_name / "extracted" / f"{name}.spice"
+    print(f"\n{kit_name} {name} extracted by signoff, from {path}")
+    if not path.is_file():
+        pytest.fail(f"no extracted netlist at {path}; run make extracted")
+    return path
+
+
 # Check the built views
 
 @pytest.mark.parametrize("kind", TYPES)
@@ -86,10 +95,7 @@ def test_built_schematic_joins_each_line_to_its_output(built, kit_name, kind):
 @pytest.mark.parametrize("kit_name", KITS)
 def test_extracted_layout_joins_each_line_to_its_output(kit_name, kind):
     name = f"mux4to2_{kind}"
-    path = ROOT / "build" / kit_name / "extracted" / f"{name}.spice"
-    print(f"\n{kit_name} {name} extracted by signoff, from {path}")
-    if not path.is_file():
-        pytest.fail(f"no extracted netlist at {path}; run make extracted")
+    path = extracted(kit_name, name)
     devices = flatten_netlist(path.read_text(), get_kit(kit_name), name, str(path), parasitics=True)
     print(f"  {len(devices)} devices")
     compare(kit_name, kind, devices)
@@ -113,10 +119,8 @@ def coupling(path: Path) -> dict[frozenset[str], float]:
 @pytest.mark.parametrize("kit_name", KITS)
 def test_extracted_outputs_couple_alike_to_each_select(kit_name, kind):
     name = f"mux4to2_{kind}"
-    path = ROOT / "build" / kit_name / "extracted" / f"{name}.spice"
-    print(f"\n{kit_name} {name}: OUTP and OUTN to each select, at most {SELECT_COUPLING_FF} fF apart")
-    if not path.is_file():
-        pytest.fail(f"no extracted netlist at {path}; run make extracted")
+    path = extracted(kit_name, name)
+    print(f"  OUTP and OUTN to each select, at most {SELECT_COUPLING_FF} fF apart")
     table = coupling(path)
     selects = cells(get_kit(kit_name))[name].selects
     differences = []

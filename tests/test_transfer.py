@@ -563,7 +563,7 @@ def test_ideal_cells_against_hand_values(kind, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def extracted_run(tmp_path_factory) -> tuple[int, dict[str, float], list[str], float]:
+def extracted_run(tmp_path_factory) -> tuple[int, dict[str, float], list[str]]:
     """One run of the bench on the extracted SKY130 PMOS multiplexer and NMOS-type latch at tt."""
     print("\nsky130 extracted mux4to2_pmos into sense_amp_nmos at tt")
     settings = prepare(tmp_path_factory.mktemp("extracted"), extracted_netlist(), models=True)
@@ -571,11 +571,11 @@ def extracted_run(tmp_path_factory) -> tuple[int, dict[str, float], list[str], f
     code, figures, said = bench_command("birail.measure.transfer", ["--kit", KIT, "--type", "pmos"], settings)
     seconds = processor_seconds() - used
     print(f"  bench took {time.monotonic() - start:.1f} s, {seconds:.1f} s of processor time")
-    return code, figures, said, seconds
+    return code, figures, said
 
 
 def test_extracted_sky130_pmos_multiplexer_at_tt(extracted_run):
-    code, figures, said, _ = extracted_run
+    code, figures, said = extracted_run
     assert code == 0 and not said
 
     # Expect every case passed the right way round and settled
@@ -598,7 +598,7 @@ def test_extracted_sky130_pmos_multiplexer_at_tt(extracted_run):
                           "sense amplifiers, so its release leaves a differential on the inputs",
                    strict=True)
 def test_extracted_shares_of_both_signs_agree(extracted_run):
-    _, figures, _, _ = extracted_run
+    _, figures, _ = extracted_run
     for pair in pair_names("pmos"):
         plus, minus = figures[f"{pair}_plus_share"], figures[f"{pair}_minus_share"]
         print(f"  {pair}: share {plus:.4f} with BL high, {minus:.4f} with BLB high, "

@@ -31,9 +31,9 @@ def draw_multiplexer(drawer: Drawer, name: str, pairs: tuple[int, ...], rows: li
 
     The cell holds the substrate tap with the VSS rail at the bottom, the
     NMOS slot, the PMOS slot in the n-well, a VDD shield and the OUTP and
-    OUTN buses on first metal, and the well tap with the VDD rail at the top. Each device
-    row is a cell-pair row of data 1, so device A joins BL to OUTP and
-    device B joins BLB to OUTN. The bit lines enter at the bottom edge,
+    OUTN buses on first metal, and the well tap with the VDD rail at the
+    top. Each device row is a cell-pair row of data 1, so device A joins BL
+    to OUTP and device B joins BLB to OUTN. The bit lines enter at the bottom edge,
     where the array's bottom row meets the cell mirrored onto its VSS rail.
     Each column's gate strip ends half a space short of the column's
     edges, so that the two selects of a row stay apart and the cell can
