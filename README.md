@@ -222,7 +222,7 @@ These figures come from `make decision-bench` in a clean clone of commit 810d0b8
 
 The first pair is pair 1 for the NMOS type and pair 3 for the PMOS type. After extraction the times for +40 mV and -40 mV agree within 0.03 ns, since the tracks of each matched pair of nets now run over the same span. The larger cross-coupled pair that brought the offset rows to pass made three of the four types slower and costlier than at commit aa28b26. At tt the extracted energy rose from 226 to 269 fJ on the SKY130 NMOS type, from 360 to 412 fJ on the SKY130 PMOS type and from 138 to 167 fJ on the SG13G2 NMOS type, and the slowest extracted case, the SG13G2 PMOS type at pair 3 and ss_cold, went from 2.90 to 3.03 ns. The SG13G2 PMOS type, which kept its pair, moved from 131 to 137 fJ.
 
-A read makes four decisions, two on each type. At the extracted energies above, the sense amplifiers alone would take about 1.36 pJ a read on SKY130 and 0.61 pJ on SG13G2, against the 0.3 pJ that the design budgets for the multiplexers, sense amplifiers and latches together. The specification's read energy row allows 1.5 pJ on SKY130 and 1.0 pJ on SG13G2 for the whole read, so the cells must shrink before the block is built.
+A read makes four decisions, two on each type. At the extracted energies above, the sense amplifiers alone would take about 1.36 pJ a read on SKY130 and 0.61 pJ on SG13G2, against the 0.3 pJ that the design budgets for the multiplexers, sense amplifiers and latches together. The specification's read energy row allows 1.5 pJ on SKY130 and 1.0 pJ on SG13G2 for the whole read, so the cells must shrink before the block is built. With their enables counted, the four decisions of the drawn SKY130 cells already take a read past the specification's 1.5 pJ, so that row cannot be met until the latches are redrawn.
 
 ### Offset bench
 

@@ -1,12 +1,12 @@
 # Sense amplifiers
 
-The read path has two latch sense amplifiers, one for each half of the ladder. `sense_amp_nmos` has an NMOS input pair and reads the two pairs above VCC/2, pairs 1 and 2, whose levels sit near 0.85 and 0.60 VCC. `sense_amp_pmos` has a PMOS input pair and reads the two pairs below VCC/2, pairs 3 and 4, near 0.40 and 0.14 VCC. Both are clocked latches whose inputs are only the gates of their input pair, so a pair that is connected to a latch charges gate and junction capacitance and carries no steady current. Each latch also has an input short, a switch across its two inputs that joins them between selections, so that an input node does not carry one pair's differential into the next (Charge-recycling ROM read path, section "Read path").
+The read path has two latch sense amplifiers, one for each half of the ladder. `sense_amp_nmos` has an NMOS input pair and reads the two pairs above VCC/2, pairs 1 and 2, whose levels sit near 0.85 and 0.60 VCC. `sense_amp_pmos` has a PMOS input pair and reads the two pairs below VCC/2, pairs 3 and 4, near 0.40 and 0.14 VCC. Both are clocked latches whose inputs are only the gates of their input pair, so a pair that is connected to a latch charges gate and junction capacitance and carries no steady current. Each latch also has an input short, a switch across its two inputs that joins them between selections, to clear one pair's differential before the next is selected (Charge-recycling ROM read path, section "Read path").
 
 ## Circuit
 
 Each cell is a clocked latch of the StrongARM kind. In the NMOS type a tail device on SAE feeds the input pair, whose drains X and Y are the sources of a cross-coupled NMOS pair. Their drains are the outputs, with a cross-coupled PMOS pair to VDD above them. While SAE is low, four PMOS reset devices hold OUTP, OUTN, X and Y at VDD. When SAE rises, the input whose gate is higher discharges its side faster, and the latch regenerates: OUTN falls when INP is the higher input and OUTP falls when INN is. The PMOS type is the same circuit with every device of the other type, a tail on SAEB from VDD and outputs that rest at VSS and rise. In both types OUTP ends above OUTN when INP is the higher input.
 
-The input short is one device of the load's type across INP and INN, a PMOS on SHORTB in the NMOS type, whose inputs sit above VCC/2, and an NMOS on SHORT in the PMOS type. Drive the short on before each selection and off before the multiplexer selects the next pair, never at the same instant. The multiplexer must be off before the enable rises, so that the latch's swing never reaches the bit lines.
+The input short is one device of the load's type across INP and INN, a PMOS on SHORTB in the NMOS type, whose inputs sit above VCC/2, and an NMOS on SHORT in the PMOS type. Drive the short on before each selection and off before the multiplexer selects the next pair, never at the same instant. At ss_cold the PMOS short of `sense_amp_nmos` sits under its threshold at pair 2's level, so a short of a few nanoseconds leaves much of pair 1's differential on the inputs when pair 2 is selected. The multiplexer must be off before the enable rises, so that the latch's swing never reaches the bit lines.
 
 | port | `sense_amp_nmos` | `sense_amp_pmos` |
 |---|---|---|
